@@ -2,7 +2,7 @@
 
   kerf spec                          print the frozen specification table
   kerf netlist [--block B]           netlist every bench of a block with xschem
-  kerf check [--block B] [--figure F] [--corners tt,ss] [--no-mc | --mc-only] [--short] [--view sch|pex]
+  kerf check [--block B] [--figure F] [--corners tt,ss] [--no-mc | --mc-only] [--short] [--view sch|pex|pexfull]
                                      run benches over corners and mismatch, print the table
   kerf check --block B --compare-views [--corners tt]
                                      the block's figures on the schematic and the extracted view (kerf.pex)
@@ -58,7 +58,7 @@ def cmd_check(a) -> int:
         from kerf.pex import compare_views
         if not a.block:
             raise KerfError("--compare-views", "needs --block (a block with a layout)")
-        text, ok = compare_views(a.block, corners or ["tt"], spec, jobs=a.jobs)
+        text, ok = compare_views(a.block, corners or ["tt"], spec, jobs=a.jobs, short=a.short)
         print(text)
         return 0 if ok else 1
     mc_mode = "none" if a.no_mc else "only" if a.mc_only else "all"
@@ -77,11 +77,11 @@ def cmd_check(a) -> int:
                 table += "\n\n" + yield_report_md(r, sens)
             except KerfError as exc:
                 table += f"\n\n### Monte Carlo yield: `{r.figure.name}`\n\nFAILED: {exc}"
-    title = f"{a.block or 'chain'}{' (short form)' if a.short else ''}{' (extracted view)' if a.view == 'pex' else ''}"
+    title = f"{a.block or 'chain'}{' (short form)' if a.short else ''}{' (extracted view)' if a.view == 'pex' else ' (extracted view, unreduced)' if a.view == 'pexfull' else ''}"
     text = f"## Specification check: {title}\n\n{table}\n\n{len(res)} figures, {dt:.0f} s wall on this machine.\n"
     print(text)
     BUILD.mkdir(exist_ok=True)
-    name = f"check_{a.block or 'chain'}{'_short' if a.short else ''}{'_pex' if a.view == 'pex' else ''}.md"
+    name = f"check_{a.block or 'chain'}{'_short' if a.short else ''}{'_' + a.view if a.view != 'sch' else ''}.md"
     (BUILD / name).write_text(text)
     from kerf.results import results_name, write_results  # machine-readable copy for the datasheet
 
@@ -130,8 +130,9 @@ def main(argv=None) -> int:
     c.add_argument("--mc-only", action="store_true")
     c.add_argument("--short", action="store_true", help="the CI short form (fewer Monte Carlo seeds)")
     c.add_argument("--jobs", type=int)
-    c.add_argument("--view", choices=("sch", "pex"), default="sch",
-                   help="the block's subcircuit: schematic (sch) or RC-extracted layout (pex, kerf.pex)")
+    c.add_argument("--view", choices=("sch", "pex", "pexfull"), default="sch",
+                   help="the block's subcircuit: schematic (sch) or RC-extracted layout (pex, kerf.pex; reduced for "
+                        "simulation by kerf.pexrc; pexfull: unreduced, for validation)")
     c.add_argument("--compare-views", action="store_true",
                    help="the block's figures on both views, no Monte Carlo (build/pex_<block>.md)")
     a = p.parse_args(argv)

@@ -173,7 +173,15 @@ class Engine:
                 self._models_inc = f".include {lib}"
             if not isinstance(self.view, str):
                 self._models_inc = "\n".join(x for x in (self._models_inc, self.view.deck_extra()) if x)
+            elif self.view != "sch":
+                from kerf.pex import SOLVER
+                self._models_inc = "\n".join(x for x in (self._models_inc, SOLVER) if x)
         return self._models_inc
+
+    def run_name(self, fig, label: str) -> str:
+        """The run folder's name (before its deck hash): block, bench, view if not the schematic, label."""
+        tag = f"-{self.view}" if isinstance(self.view, str) and self.view != "sch" else ""
+        return f"{fig.block}-{fig.bench}{tag}-{label}"
 
     def bench_sch(self, block: str, bench: str) -> Path:
         return self.design_root / block / "benches" / f"{bench}.sch"
@@ -256,7 +264,7 @@ class Engine:
                     params = _bit_voltages(bench_params(cond), c.vdd_v)
                     deck = build_deck(netlist, c, params, where=str(self.bench_sch(fig.block, fig.bench)),
                                       extra=self.models_include())
-                    jobs.append((f"{fig.block}-{fig.bench}-{label}", deck))
+                    jobs.append((self.run_name(fig, label), deck))
                     owners.append((len(results) - 1, label, sp, c))
             except KerfError as exc:
                 fr.error = str(exc)

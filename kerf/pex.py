@@ -18,7 +18,9 @@ Flow (outputs in git-ignored build/pex/<block>/, cached by the hash of the GDS a
   3. Magic (kit magicrc, PDK=ihp-sg13g2) extracts flat.gds with resistance and coupling capacitance:
      extract do resistance; extract all; ext2sim labels on; ext2sim; extresist tolerance 10;
      extresist all; ext2spice lvs; ext2spice cthresh 0; ext2spice extresist on; ext2spice -o rc.spice;
-  4. rc.spice is rewritten as `.subckt <block> <pins>` with the pins and their order of the schematic's
+  4. every capacitor of rc.spice is replaced by the capacitances of Magic's <block>.ext, substrate and
+     coupling (kerf.pexrc.rebuild_caps; extresist's own are wrong, see there), then
+     rc.spice is rewritten as `.subckt <block> <pins>` with the pins and their order of the schematic's
      subcircuit (xschem), the markers and every parasitic on their islands removed, and each spiral as
      our lumped model `X<inst> <net at LA> <net at LB> <SUB pin> <spirals.yaml name>` (hand/spiral.py,
      included by the engine's models_include). Then it is checked against the schematic (check()):
@@ -27,6 +29,12 @@ Flow (outputs in git-ignored build/pex/<block>/, cached by the hash of the GDS a
      one-line KerfError naming the file and what is wrong. Tied-off dummies (every terminal of the
      finger on one ground/supply net, kerf.lvs's rule) stay in the netlist and are set aside from the
      comparison (tied_off); a dummy with any terminal elsewhere is compared, and so rejected.
+
+A hierarchical schematic (the chain: attenuator, mixer and driver instances plus the IREF splitter) is
+flattened first (kerf.lvs.flatten_cdl: devices `<instance>/<name>`), and its top cell is extracted flat,
+blocks and top-level routing in one run (the chain: about 50 s, 3.6 MB); spirals are named by their
+instance path (xdrv/LO). The benches run a reduced copy of the extracted netlist (kerf.pexrc.reduce,
+<block>.pex.red.spice, view 'pex'); view 'pexfull' runs the netlist as extracted and checked.
 
 What the extracted view captures and what it does not is written into the report (NOTES below).
 `python -m kerf.pex --block B` extracts and prints the counts; `--compare` also runs the block's
@@ -50,7 +58,7 @@ from kerf.errors import KerfError
 
 BUILD = env.REPO / "build" / "pex"
 DESIGN = env.REPO / "design"
-VERSION = "pex-4"          # bump when the flow below changes: it is part of the cache key
+VERSION = "pex-5"          # bump when the flow below changes: it is part of the cache key
 MARK = "KERFSP_"           # label prefix of the spiral-terminal marker islands
 
 NOTES = """\
@@ -59,11 +67,24 @@ What the extracted view captures:
   (sg13_lv_nmos/pmos with the drawn finger W, L and as/ad/ps/pd and the kit's post-layout switch
   pre_layout=0, which takes out the overlap/fringe estimate the extraction now supplies; rppd w, l;
   cap_cmim w, l);
-- the resistance of every routed net (extresist, tolerance 10) and all coupling and substrate
-  capacitances (cthresh 0) of the routing, devices' terminals and pins included;
+- the resistance of every routed net (extresist, tolerance 10);
+- the capacitance of every net as Magic's .ext has it (kerf.pexrc.rebuild_caps): to the substrate (VSS),
+  spread over the net's extresist nodes by their area share, and every coupling capacitance between two
+  nets as a capacitor between them, placed where the two nets are within 5 um of their closest approach
+  (extresist's own capacitors are not used: they drop the substrate capacitance of unlabelled nets and
+  ground every coupling capacitance);
 - each spiral as our lumped model (hand/spiral.py, from design/spirals.yaml) between the routed-net
   nodes where its two leads meet our TopMetal1 lead extensions, its substrate terminal on the
-  schematic's net (a pin).
+  schematic's net (a pin);
+- for a hierarchical schematic (the chain), the whole top cell flat: every block, the splitter and the
+  top-level routing between them in one extraction, checked against the flattened schematic.
+
+What the simulated netlist changes (kerf.pexrc.reduce; 'pexfull' runs the unreduced one):
+- the fingers of one device are one instance (m = fingers): the metal joining the fingers of one device
+  is shorted, the routing between devices keeps its R and C; Monte Carlo draws one mismatch per device,
+  as the schematic does;
+- internal RC nodes faster than 0.1 ps are eliminated (TICER), coupling capacitors under 0.01 fF go to
+  ground at both ends.
 
 What it does not capture:
 - the spiral's own geometry: its coupling to neighbours (other spirals, routing under or beside it),
@@ -80,9 +101,8 @@ What it does not capture:
 - a pin drawn with several labels is one port, attached where Magic's extresist puts the net's drive
   point (one of its labels): the others are points of the same net, joined by the routing only (the
   summary lists such pins);
-- per-device mismatch as in the schematic: in the extracted view every finger is its own instance, so
-  a Monte Carlo run draws independent mismatch per finger (less spread than per schematic device),
-  and instance names differ (figures reading a schematic device's operating point do not apply).
+- instance names differ from the schematic's (figures reading a schematic device's operating point do
+  not apply).
 """
 
 
@@ -242,11 +262,13 @@ def out_dir_for(block: str, design_root: Path | None = None) -> Path:
 
 def schematic(block: str, design_root: Path | None = None, out_dir: Path | None = None) -> tuple[list[str], dict, str]:
     """The block's pins (xschem's order) and devices (kerf.lvs.parse_cdl) from its xschem LVS netlist."""
-    from kerf.lvs import load_spiral_table, lvs_netlist, parse_cdl
+    from kerf.lvs import flatten_cdl, hierarchical_calls, load_spiral_table, lvs_netlist, parse_cdl
 
     root = Path(design_root) if design_root else DESIGN
     sch = root / block / f"{block}.sch"
     text = lvs_netlist(sch, (out_dir or out_dir_for(block, design_root)) / "xschem", root)
+    if hierarchical_calls(text):        # the chain: its blocks' devices as <instance>/<name> (kerf.lvs)
+        text = flatten_cdl(text, str(sch))
     m = re.search(r"^\.subckt\s+" + re.escape(block) + r"\s+(.*)$", text, re.M | re.I)
     pins = m.group(1).split() if m else []
     if not pins:
@@ -283,6 +305,7 @@ def _extract(block: str, design_root: Path | None, out: Path, force: bool) -> Pe
     final = out / f"{block}.pex.spice"
     keyfile = out / f"{block}.pex.key"
     key = _hash(VERSION, gds.read_bytes(), json.dumps([pins, devs], sort_keys=True), _PREP, _TCL,
+                (Path(__file__).parent / "pexrc.py").read_bytes(),
                 magic, os.stat(magic).st_mtime_ns, rc, os.stat(rc).st_mtime_ns)
     if not force and final.is_file() and keyfile.is_file():
         stored = json.loads(keyfile.read_text())
@@ -315,7 +338,10 @@ def _extract(block: str, design_root: Path | None, out: Path, force: bool) -> Pe
             else f"exit {p.returncode}"
         raise KerfError(str(out / "magic.log"), f"Magic extraction of {block} {why}: {' '.join(tail)}")
     seconds = time.time() - t0
-    text, spirals, stats = assemble(raw.read_text(), block, pins, devs, prep["spirals"], where=str(raw))
+    text, spirals, stats = assemble(raw.read_text(), block, pins, devs, prep["spirals"], where=str(raw),
+                                    ext=(out / f"{lb.cell}.ext").read_text(),
+                                    res_ext=(out / f"{lb.cell}.res.ext").read_text()
+                                    if (out / f"{lb.cell}.res.ext").is_file() else "")
     final.write_text(f"* kerf.pex: RC-extracted view of {block} from {gds.name} (GDS sha256 "
                      f"{hashlib.sha256(gds.read_bytes()).hexdigest()[:16]}), Magic with the kit's rules\n" + text)
     counts = {**check(final, block, pins, devs), **stats,
@@ -340,8 +366,11 @@ def _node(n: str) -> str:
     return n.replace("#", "")
 
 
-def assemble(raw: str, block: str, pins: list[str], devs: dict, prep_spirals: list[dict], where: str) -> tuple[str, dict, dict]:
-    """Magic's rc.spice -> `.subckt <block> <pins>` with the spirals as our model instances."""
+def assemble(raw: str, block: str, pins: list[str], devs: dict, prep_spirals: list[dict], where: str,
+             ext: str | None = None, res_ext: str | None = None) -> tuple[str, dict, dict]:
+    """Magic's rc.spice -> `.subckt <block> <pins>` with the spirals as our model instances.
+    With the .ext and .res.ext texts, every capacitor of rc.spice is replaced by the .ext's own substrate
+    and coupling capacitances (kerf.pexrc.rebuild_caps: extresist's are wrong)."""
     lines = [ln for ln in _lines(raw) if ln.strip() and not ln.startswith("*")]
     body = [ln for ln in lines if not ln.lower().startswith((".subckt", ".ends", ".end"))]
     # markers: cap_cmim whose bottom terminal is a KERFSP island; its top terminal is the routed net there
@@ -362,6 +391,18 @@ def assemble(raw: str, block: str, pins: list[str], devs: dict, prep_spirals: li
                 raise KerfError(where, f"device {toks[0]} touches a spiral marker island: {ln[:80]}")
             continue          # the island's own R and C (it is not part of the circuit)
         keep.append(ln)
+    cap_stats = {}
+    if ext is not None:
+        from kerf import pexrc
+
+        nodes = set()
+        for ln in keep:
+            toks = ln.split()
+            nodes.update(toks[1:3] if toks[0][0] in "RrCc" else [t for t in toks[1:-1] if "=" not in t])
+        keep = [ln for ln in keep if ln.split()[0][0] not in "Cc"]
+        caps, cap_stats = pexrc.rebuild_caps(nodes, pexrc.read_ext(ext), pexrc.read_rnodes(res_ext or ""),
+                                             GROUND, lambda n: bool(island.fullmatch(n)))
+        keep += [f"Ck{i} {a} {b} {c * 1e15:.6g}f" for i, (a, b, c) in enumerate(caps, 1)]
     spirals: dict[str, dict] = {}
     sch_sp = {n: d for n, d in devs.items() if d["kind"] == "spiral"}
     lay = {s["name"]: s for s in prep_spirals}
@@ -411,6 +452,12 @@ def assemble(raw: str, block: str, pins: list[str], devs: dict, prep_spirals: li
             extra = [" pre_layout=0"] if toks[k - 1] in ("sg13_lv_nmos", "sg13_lv_pmos") else []
             body_out.append(" ".join([toks[0]] + [_node(n) for n in toks[1:k - 1]] + toks[k - 1:]) + "".join(extra))
     stats["floating_nodes"] = len(floating)
+    if cap_stats:
+        stats.update({"c_from_ext": True, "c_sub_ff": cap_stats["sub_f"] * 1e15, "c_cpl_ff": cap_stats["cpl_f"] * 1e15,
+                      "c_lost_ff": cap_stats["lost_f"] * 1e15})
+        out.insert(2, f"* capacitance from {block}.ext (kerf.pexrc.rebuild_caps): {cap_stats['sub_f'] * 1e15:.1f} fF to "
+                      f"substrate, {cap_stats['cpl_f'] * 1e15:.1f} fF coupling between nets; "
+                      f"{cap_stats['lost_f'] * 1e15:.2f} fF on nets not in the netlist")
     out.insert(2, f"* dropped: {len(floating)} nodes without a DC path (rppd bodies) and their "
                   f"{stats['floating_c']} capacitors, {stats['floating_c_ff']:.2f} fF in total")
     out += body_out
@@ -669,64 +716,119 @@ def _sigtext(sig: tuple) -> str:
 
 
 # ---------------------------------------------------------------- the engine's view switch
-VIEWS = ("sch", "pex")
+VIEWS = ("sch", "pex", "pexfull")
+# "pex": the extracted netlist reduced for simulation (kerf.pexrc.reduce: fingers of one device lumped,
+# quick internal RC nodes eliminated), the view every figure runs on; "pexfull": the extracted netlist as
+# checked against the schematic (one instance per finger, every RC node), to validate the reduction on
+# benches that can afford it (S-parameters, noise, short transients).
+SOLVER = ".options klu"     # the extracted views' decks: KLU factors the RC meshes about 3x faster than SPARSE
+
+
+def reduced(block: str, design_root: Path | None = None) -> tuple[Path, dict]:
+    """The block's extracted netlist reduced for simulation (cached beside it): path and counts."""
+    import fcntl
+
+    from kerf import pexrc
+
+    pex = extract(block, design_root)
+    out = pex.netlist.with_name(f"{block}.pex.red.spice")
+    meta = out.with_suffix(".json")
+    key = _hash(pex.text, (Path(__file__).parent / "pexrc.py").read_bytes())
+    with open(pex.netlist.parent / ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if out.is_file() and meta.is_file():
+            m = json.loads(meta.read_text())
+            if m.get("key") == key:
+                return out, m["stats"]
+        t0 = time.time()
+        text, stats = pexrc.reduce(pex.text, block, GROUND)
+        stats["seconds"] = time.time() - t0
+        out.write_text(text)
+        meta.write_text(json.dumps({"key": key, "stats": stats}))
+    return out, stats
 
 
 def use_view(netlist: str, block: str, view: str, design_root: Path | None = None, where: str = "netlist") -> str:
     """A bench netlist with its block's subcircuit from the given view: 'sch' returns it unchanged,
-    'pex' replaces xschem's `.subckt <block> ... .ends` with the extracted one (inline, so the deck text
-    and the run cache's hash differ between the views)."""
+    'pex' (reduced) and 'pexfull' replace xschem's `.subckt <block> ... .ends` with the extracted one
+    (inline, so the deck text and the run cache's hash differ between the views)."""
     if view == "sch":
         return netlist
-    if view != "pex":
+    if view not in VIEWS:
         raise KerfError("view", f"'{view}' is not a view (one of {', '.join(VIEWS)})")
     rx = re.compile(r"^\.subckt\s+" + re.escape(block) + r"\b.*?^\.ends\b[^\n]*\n?", re.M | re.S | re.I)
     if not rx.search(netlist):
         raise KerfError(where, f"the bench has no '.subckt {block}' to replace with the extracted view")
-    pex = extract(block, design_root)
-    sub = pex.text
-    return rx.sub(lambda _m: f"* ---- {block}: extracted view ({pex.netlist})\n" + sub, netlist, count=1)
+    if view == "pexfull":
+        path = extract(block, design_root).netlist
+    else:
+        path, _ = reduced(block, design_root)
+    sub = path.read_text()
+    return rx.sub(lambda _m: f"* ---- {block}: extracted view '{view}' ({path})\n" + sub, netlist, count=1)
 
 
 # ---------------------------------------------------------------- pre- vs post-layout report
 def compare_views(block: str, corners: list[str] | None = None, spec=None, jobs: int | None = None,
-                  progress: bool = True) -> tuple[str, bool]:
-    """Run the block's figures of the spec table on both views (no Monte Carlo); markdown and pass/fail of the pex view."""
+                  progress: bool = True, short: bool = False, timeout_s: float = 3600.0) -> tuple[str, bool]:
+    """Run the block's figures of the spec table on both views; markdown and pass/fail of the pex view.
+
+    Default: the full figures at `corners` (tt), no Monte Carlo. short=True: the CI short form of every
+    figure (its `short:` corners, sweeps and Monte Carlo seeds; `corners` ignored), Monte Carlo included,
+    as Engine(short=True) runs it; the area row (measured from the layout) is listed too."""
     from dataclasses import replace
 
     from kerf import spec as S
     from kerf.engine import Engine
 
     spec = spec or S.load()
-    figs = [f for f in spec.figures if f.block == block and f.bench != "layout"]
+    figs = [f for f in spec.figures if f.block == block and (short or f.bench != "layout")]
     if not figs:
         raise KerfError(f"--block {block}", f"no figure of block '{block}' in {spec.path}")
-    corners = corners or ["tt"]
-    figs = [replace(f, mc_runs=0, corners=tuple(c for c in f.corners if c in corners)) for f in figs]
-    figs = [f for f in figs if f.corners]
+    if not short:
+        corners = corners or ["tt"]
+        figs = [replace(f, mc_runs=0, corners=tuple(c for c in f.corners if c in corners)) for f in figs]
+        figs = [f for f in figs if f.corners]
     pex = extract(block)
-    res = {v: Engine(view=v, jobs=jobs, progress=progress).evaluate(figs, spec) for v in VIEWS}
+    red_path, red = reduced(block)
+    res, wall = {}, {}
+    for v in ("sch", "pex"):
+        t0 = time.time()
+        res[v] = Engine(view=v, jobs=jobs, progress=progress, short=short, timeout_s=timeout_s).evaluate(figs, spec)
+        wall[v] = time.time() - t0
     rows = ["| figure | corner | limit | schematic | extracted | difference | schematic | extracted |",
             "|---|---|---|---|---|---|---|---|"]
     ok = True
+    fmt = lambda v, why: f"{v:.3f}" if v is not None else f"FAILED: {' '.join(str(why).split())[:120]}"
+    verdicts = []
     for rs, rx in zip(res["sch"], res["pex"]):
         f = rs.figure
-        for c in f.corners:
-            vs, vx = rs.corners.get(c), rx.corners.get(c)
+        cells = [(c, rs.corners.get(c), rx.corners.get(c)) for c in f.corners]
+        if f.mc_runs:
+            cells.append((f"MC {f.mc_stat} ({f.mc_runs} seeds)", rs.mc_stat, rx.mc_stat))
+        for c, vs, vx in cells:
             a = vs.value if vs is not None and vs.ok else None
             b = vx.value if vx is not None and vx.ok else None
             pa, pb = f.limit.passes(a), f.limit.passes(b)
-            ok &= pb
-            fmt = lambda v, why: f"{v:.3f}" if v is not None else f"FAILED: {why}"
             diff = f"{b - a:+.3f}" if a is not None and b is not None else "-"
-            rows.append(f"| {f.name} | {c} | {f.limit.text(f.unit)} | {fmt(a, rs.reason)} | {fmt(b, rx.reason)} | {diff} |")
-            rows[-1] += f" {'pass' if pa else 'FAIL'} | {'pass' if pb else 'FAIL'} |"
+            rows.append(f"| {f.name} | {c} | {f.limit.text(f.unit)} | {fmt(a, vs.reason if vs else rs.reason)} | "
+                        f"{fmt(b, vx.reason if vx else rx.reason)} | {diff} | {'pass' if pa else 'FAIL'} | {'pass' if pb else 'FAIL'} |")
+        ok &= rx.passed
+        verdicts.append(f"| {f.name} | {f.limit.text(f.unit)} | {'pass' if rs.passed else 'FAIL'} | {'pass' if rx.passed else 'FAIL'} |"
+                        + (" **broken by extraction** |" if rs.passed and not rx.passed else " |"))
+    rel = lambda p: p.relative_to(env.REPO) if p.is_relative_to(env.REPO) else p
+    form = "the CI short form (Engine(short=True): `short:` corners, sweeps and Monte Carlo seeds)" if short \
+        else f"the full figures at {', '.join(corners)}, no Monte Carlo"
     text = (f"## Pre- vs post-layout: {block}\n\n"
-            f"Schematic view: xschem netlist of design/{block}/{block}.sch. Extracted view: {pex.netlist.relative_to(env.REPO) if pex.netlist.is_relative_to(env.REPO) else pex.netlist} "
-            f"(Magic RC extraction of the layout, {pex.seconds:.1f} s).\n\n"
+            f"Schematic view: xschem netlist of design/{block}/{block}.sch. Extracted view: {rel(pex.netlist)} "
+            f"(Magic RC extraction of the layout, {pex.seconds:.1f} s), simulated as {rel(red_path)} (kerf.pexrc.reduce, "
+            f"{red.get('seconds', 0):.1f} s: {red['fingers']} MOS fingers in {red['mos_instances']} instances, "
+            f"{red['r']} R, {red['c']} C, {red['nodes']} nodes). Figures: {form}. "
+            f"Wall time on this machine ({jobs or os.environ.get('KERF_JOBS') or os.cpu_count()} parallel ngspice runs, "
+            f"cached runs count 0): schematic {wall['sch']:.0f} s, extracted {wall['pex']:.0f} s.\n\n"
             + "\n".join(rows) + "\n\n"
+            + "| figure | limit | schematic | extracted | |\n|---|---|---|---|---|\n" + "\n".join(verdicts) + "\n\n"
             + "```\n" + pex.summary() + "```\n\n" + NOTES)
-    out = env.REPO / "build" / f"pex_{block}.md"
+    out = env.REPO / "build" / f"pex_{block}.md"      # the header says which form
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     return text, ok

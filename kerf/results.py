@@ -141,7 +141,7 @@ def _corner_points(engine, fig) -> dict:
         params = _bit_voltages(bench_params({**fig.conditions, **sp}), c.vdd_v)
         deck = build_deck(netlist, c, params, where=str(engine.bench_sch(fig.block, fig.bench)),
                           extra=engine.models_include())
-        name = f"{fig.block}-{fig.bench}-{label}"
+        name = engine.run_name(fig, label)
         key = deck_key(deck)
         d = env.RUNS / f"{name}-{key}"
         done = d / "done"

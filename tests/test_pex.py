@@ -184,7 +184,7 @@ def test_planted_missing_finger_is_rejected(tmp_path, extracted, reference):
 
 
 def test_planted_no_parasitics_is_rejected(tmp_path, extracted, reference):
-    p = _planted(tmp_path, extracted, "driver", lambda t: re.sub(r"^C\d+ .*\n", "", t, flags=re.M))
+    p = _planted(tmp_path, extracted, "driver", lambda t: re.sub(r"^Ck?\d+ .*\n", "", t, flags=re.M))
     _rejects(p, "driver", reference, "no parasitic C")
 
 
