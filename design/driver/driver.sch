@@ -203,7 +203,7 @@ C {lab_pin.sym} 100 180 0 1 {name=l65 sig_type=std_logic lab=OD}
 C {lab_pin.sym} 80 150 0 0 {name=l66 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 250 150 0 0 {name=RLO
 w=2e-6
-l=12.58e-6
+l=4e-6
 model=rppd
 body=sub!
 spiceprefix=X

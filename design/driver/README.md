@@ -61,7 +61,7 @@ The block uses kit devices only (`sg13_lv_nmos`, `sg13_lv_pmos`, `rppd`, `cap_cm
 | CB (C_B of the neutralisation) | 0.55 pF | cap_cmim 19.15×19.15 µm |
 | CO (output series / DC block) | 1.57 pF | cap_cmim 32.35×32.35 µm |
 | CPB (PB decoupling) | 1.0 pF | cap_cmim 25.8×25.8 µm |
-| RLO (across LO) | 1.67 kΩ typ | rppd w 2 µm, l 12.58 µm |
+| RLO (across LO) | 552 Ω typ (was 1.67 kΩ, see below) | rppd w 2 µm, l 4 µm |
 
 Spirals (`design/spirals.yaml`; L_RES is the existing shared entry, the L_DRV_* entries are new; figures from `python -m hand.spiral`):
 
@@ -112,7 +112,7 @@ Stability comes from three things, with no lossy stabilising resistor in the sig
 2. **Both mirror inputs are low-impedance nodes** (1/gm plus the spiral losses), as thesis §3.2.2 notes for node B2. Removing LX2 gives μ 0.70 at 20 GHz.
 3. **Spiral losses.** The spirals have Q of 9–12.
 
-RLO (1.67 kΩ across the output choke) is not needed for μ: without it μ is the same to 0.01. It is a mild de-Q of the output tank that gains 0.7–1.0 dB of in-band S22, at the cost of 0.1–0.2 dB gain. The thesis's series R3 was not needed. The TOOLCHAIN first-look single stage needed resistive loading because it had no low-impedance node and no neutralisation.
+RLO (across the output choke) is not needed for μ: without it μ is the same to 0.01. It is a de-Q of the output tank that trades in-band S22 against gain. The driver alone was tuned with 1.67 kΩ (0.7–1.0 dB of S22 for 0.1–0.2 dB gain). In the chain (mixer output current into RFIN, stage 1 at 1:6) S22 at ss was then −9.5 dB, 0.5 dB short of the row; RLO = 552 Ω (l 4 µm) gives −12.3 / −10.5 / −12.3 dB at tt/ss/ff for 0.3 dB of conversion gain (measured with the chain's sp_rf and tran_one_tone benches; 800 Ω gave −10.0 dB at ss, no margin). The thesis's series R3 was not needed. The TOOLCHAIN first-look single stage needed resistive loading because it had no low-impedance node and no neutralisation.
 
 ## Measured (engine decks: kit corners + our spiral models; schematic level, no layout parasitics)
 
