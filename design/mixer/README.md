@@ -91,3 +91,21 @@ Per path (A: IF+, LO+; B: IF−, LO−):
 
 ## Measured
 See `build/check_chain.md` (`make main`) for the table over corners and mismatch; the closing numbers of the current design are in the chain's README.
+
+## Open: the bias loop sets the noise floor (dynamic-range row)
+Measured on 2026-12-16, not yet taken into the design (it moves a passing row to its edge; see the last point).
+
+- **Where the noise comes from.** `.noise` at the summing nodes A1–A2 over 90–110 MHz (the bench `noise_out`, tt, LO off), input-referred to the 100 Ω IF source: 12.7 nV/√Hz, so NF ≈ 20 dB at the summing node; the IF source itself is ≈ 1 % of the output noise.
+  About 80 % comes from the OTA loop: the OTA's output current charges `CDL` (1 pF), so the LO gate sees the OTA's input noise (its devices and the 5 kΩ `RF`) times g_m,OTA/(ωC_DL) ≈ 1.6 at 100 MHz, and the LO NMOS turns it into current at the summing node.
+- **What moves it** (same bench, one change at a time):
+
+  | change | input-referred noise at A1–A2 |
+  |---|---|
+  | as drawn | 12.7 nV/√Hz |
+  | `CDL` 4 pF | 7.0 nV/√Hz |
+  | `CDL` 4 pF and `CF` 2 pF (RF·CF pole 16 MHz) | 6.5 nV/√Hz, but the loop then has two poles and rings: the summing nodes settle in ≈ 120 ns instead of ≈ 20 ns (tran, tt) |
+  | `RF` 500 Ω, `CF` 2 pF, `CDL` 4 pF | 6.5 nV/√Hz, and `RF` now loads A at 24 GHz: −2.3 dB gain |
+
+- **The catch.** With `CDL` 4 pF (chain short form, tt/ss/ff): DR 65.7 / 66.2 / 59.6 dB (as drawn 56.0 / 62.8 / 49.6 in the same short form), LO leakage nominal −41 dBc, but conversion gain 17.9 / 12.3 / 21.5 dB instead of 20.2 / 13.7 / 24.8 dB.
+  The loop's gain at the 100 MHz IF is near 1 with `CDL` 1 pF, and its peaking adds 2–3 dB to the conversion gain (and widens the gain spread over corners to 11 dB). A slower loop removes that, and the gain row at ss keeps only 0.3 dB of margin.
+- **Next step.** A slow, single-pole loop (`CDL` 4 pF or more) plus about 2 dB of gain from elsewhere (the driver's stage-1 ratio 1:6 → 1:7 costs about 1.5 mA; ff is at 44 of 45 mA). Even then the dynamic range stays below 70 dB at ff: DR = OP1dB − G − NF + 101 dBm in 20 MHz. With G ≈ 21 dB at ff, passing needs NF ≤ 8 dB after the 3 dB folding allowance, or a higher OP1dB. The row needs the mixer's compression fixed first (summing-node swing, see above).
