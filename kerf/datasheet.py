@@ -175,6 +175,36 @@ def make_row(spec_fig, title: str, src: Sources) -> Row:
     return r
 
 
+def prepost(spec_fig, src: Sources) -> list[dict]:
+    """Pre- vs post-layout of one figure, per corner both views ran (and the Monte Carlo statistic):
+    schematic value, extracted value, the shift, and the extracted value against the frozen limit.
+    Empty when the extracted view has no results for the figure."""
+    f = spec_fig
+    pe, _, pdoc = src.find(f.block, f.name, view="pex")
+    if pe is None:
+        return []
+    e, _, _ = src.find(f.block, f.name)
+    pre = {c: v.get("value") for c, v in ((e or {}).get("corners") or {}).items()}
+    post = {c: v.get("value") for c, v in (pe.get("corners") or {}).items()}
+    post_reason = {c: v.get("reason") or "" for c, v in (pe.get("corners") or {}).items()}
+    items = [(c, pre.get(c), post[c], post_reason[c]) for c in post]
+    if pe.get("mc"):
+        m = pe["mc"]
+        pm = ((e or {}).get("mc") or {})
+        items.append((f"MC {m.get('stat_name', '?')} of {len(m.get('values') or [])}", pm.get("stat"), m.get("stat"),
+                      m.get("stat_reason") or ""))
+    out = []
+    for c, a, b, why in items:
+        ok = b is not None and f.limit.passes(b)
+        out.append({"name": f.name, "unit": f.unit, "corner": c, "limit": limit_cell(None, f),
+                    "pre": fmt(a) if a is not None else (NOT_RUN if e is None or c not in pre and not c.startswith("MC") else FAILED),
+                    "post": fmt(b) if b is not None else f"{FAILED} ({why or 'no value'})",
+                    "shift": f"{b - a:+.3g}" if a is not None and b is not None else "n/a",
+                    "result": "pass" if ok else "**FAIL**",
+                    "short": bool(pdoc.get("short"))})
+    return out
+
+
 # ---------------------------------------------------------------- pinout, area, LEF
 
 def pinout(blocks: list[str]) -> list[dict]:
@@ -437,7 +467,9 @@ def context(spec, build: Path = BUILD, out: Path | None = None, build_layout: bo
         if out is not None:
             shutil.copyfile(t["src"], Path(out) / t["name"])
         touchstone.append({"name": t["name"], "source": _rel(t["src"]), "what": t["what"]})
+    pp = [x for row in spec.rows for f in row.figures for x in prepost(f, src)]
     return {
+        "prepost": pp,
         "title": "KERF 24 GHz transmit chain, IHP SG13G2: datasheet",
         "created": time.strftime("%Y-%m-%d", time.gmtime()),   # the date only: no churn in the committed copy
         "spec": _rel(spec.path),

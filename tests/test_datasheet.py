@@ -174,6 +174,46 @@ def test_post_layout_column_from_a_pex_results_file(build, sheet, tmp_path):
     assert table["step_error_db"]["post-layout"] == "not run"
 
 
+def _prepost(md: str) -> dict[tuple, dict]:
+    lines = md.splitlines()
+    i = next(k for k, ln in enumerate(lines) if ln.startswith("| figure | corner |"))
+    head = [c.strip() for c in lines[i].strip("|").split("|")]
+    out = {}
+    for ln in lines[i + 2:]:
+        if not ln.startswith("|"):
+            break
+        row = dict(zip(head, [c.strip() for c in ln.strip().strip("|").split("|")]))
+        out[(row["figure"].strip("`"), row["corner"])] = row
+    return out
+
+
+def test_pre_post_table_per_corner_with_shift_and_limit(build, tmp_path):
+    """Per corner: schematic value, extracted value, shift, and the extracted value against the limit; a
+    planted extracted S12 above its limit is FAIL there, one moved but inside stays pass."""
+    b = tmp_path / "build"
+    shutil.copytree(build, b)
+    pre = {f["name"]: f for f in json.loads((b / "results_driver.json").read_text())["figures"]}
+    d = json.loads((b / "results_driver.json").read_text())
+    d["view"] = "pex"
+    figs = {f["name"]: f for f in d["figures"]}
+    lim = S.load(SPEC).figure("driver_mu_min").limit
+    mu_tt = pre["driver_mu_min"]["corners"]["tt"]["value"]
+    figs["driver_mu_min"]["corners"]["tt"]["value"] = mu_tt + 0.05           # moved, still inside
+    (b / "results_driver_pex.json").write_text(json.dumps(d))
+    md = datasheet.generate(SPEC, b, tmp_path / "out", build_layout=False)["md"].read_text()
+    t = _prepost(md)
+    tt = t[("driver_mu_min", "tt")]
+    assert _num(tt["pre-layout"]) == pytest.approx(mu_tt, rel=1e-3)
+    assert _num(tt["post-layout"]) == pytest.approx(mu_tt + 0.05, rel=1e-3)
+    assert float(tt["shift"]) == pytest.approx(0.05, rel=1e-2)
+    assert tt["post-layout result"] == "pass"
+    figs["driver_mu_min"]["corners"]["tt"]["value"] = lim.min - 0.01         # planted: beyond the limit
+    (b / "results_driver_pex.json").write_text(json.dumps(d))
+    md = datasheet.generate(SPEC, b, tmp_path / "out2", build_layout=False)["md"].read_text()
+    assert _prepost(md)[("driver_mu_min", "tt")]["post-layout result"] == "**FAIL**"
+    assert not any(k[0] == "step_error_db" for k in t)      # no extracted results: no row invented
+
+
 def test_pinout_plots_html_and_text_copy(sheet):
     w, md = sheet
     assert "| INP | in |" in md and "| RFOUT | inout |" in md
