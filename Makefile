@@ -18,8 +18,11 @@ EACH = for b in $(or $(BLOCK),$(LAYOUT_BLOCKS)); do
 
 .PHONY: main test setup check-pdk hand spec netlist sim corners mc check short layout png drc lvs datasheet pex clean
 
-main: setup hand spec   ## the whole table (attenuator, driver, chain over corners, supply and mismatch), then the datasheet
-	$(KERF) check; s=$$?; $(PY) -m kerf.views && $(PY) -m kerf.datasheet --copy docs/datasheet.md || s=2; exit $$s
+main: setup hand spec   ## the whole table (attenuator, driver, chain over corners, supply and mismatch); after make pex also on the extracted views (tt/ss/ff, Monte Carlo); then the datasheet
+	$(KERF) check; s=$$?; \
+	if ls build/pex/*/*.pex.spice >/dev/null 2>&1; then $(KERF) check --view pex --corners tt,ss,ff || s=1; \
+	else echo "make main: no extracted views (make pex): the datasheet's post-layout columns stay 'not run'"; fi; \
+	$(PY) -m kerf.views && $(PY) -m kerf.datasheet --copy docs/datasheet.md || s=2; exit $$s
 
 test: setup
 	$(PY) -m pytest -q
