@@ -2,7 +2,7 @@
 every chain bench at tt, ss and ff, the fixed-seed LO-leakage Monte Carlo with its yield report, and the
 planted fault of issue 4 (output mirror width halved) built from the real block.
 
-What the chain does not meet yet (OP1dB, OIP3 and the dynamic range that follows from OP1dB; S22 at ss)
+What the chain does not meet yet (OP1dB, OIP3, the dynamic range, the LO-leakage 95th percentile over 40 seeds)
 is reported by `make main` as FAIL rows; no test here claims those rows pass, and none pretends they fail.
 """
 
@@ -20,7 +20,7 @@ from kerf.plant import copy_design, set_attr
 
 SPEC = spec.load()
 CHAIN = [f for f in SPEC.figures if f.block == "chain" and f.bench != "layout"]
-MEETS = ("idd_total_ma", "conv_gain_db", "s11_if_db", "lo_leak_dbc")  # rows the design meets today
+MEETS = ("idd_total_ma", "conv_gain_db", "s11_if_db", "s22_db", "lo_leak_dbc")  # rows the design meets (short form: LO leakage p95 of 4 seeds)
 
 
 @pytest.fixture(scope="module")
