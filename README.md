@@ -31,7 +31,7 @@ and starts every tool with `PDK=ihp-sg13g2`.
 | `make mc [BLOCK=b]` | fixed-seed mismatch Monte Carlo |
 | `make short [BLOCK=b]` | the CI short form (the figures' `short:` entries) |
 | `make layout drc lvs [BLOCK=b]` | Magic layout, the kit's full KLayout DRC deck and its LVS, for attenuator, driver, mixer and the chain top (or one block) |
-| `make pex [BLOCK=b]` | Magic RC extraction and the pre- vs post-layout figures at tt |
+| `make pex [BLOCK=b]` | Magic RC extraction of every laid-out block and of the whole chain top (flat, checked device by device against the flattened schematic; capacitance rebuilt from Magic's `.ext`; a reduced copy for simulation, `kerf/pex.py`, `kerf/pexrc.py`) and the pre- vs post-layout figures at tt (`build/pex_<block>.md`) |
 | `python -m kerf.behav` | the chain's Verilog-A behavioural model (`design/chain/model/chain_beh.va`): fitted to the chain's tt runs, compiled with OpenVAF, run on the same benches; agreement table in `build/behav/chain_beh.md` |
 | `make png` | KLayout picture of the layout: `build/layout/chain/chain.png`, small copy `docs/chain_layout.png` |
 | `make datasheet` | LEF abstracts of every laid-out block, the chain's top cell included (`build/views/<block>/<block>.lef`, `python -m kerf.views`), and the datasheet from `build/results_*.json` (`build/datasheet/`: md, html, plots, the chain's curves - Pout/IM3 vs Pin, LO-leakage histogram, supply sweep, S22/S11 (`kerf/curves.py`) - and its tt Touchstone files `chain_sp_*.s2p`; text copy `docs/datasheet.md`) |
@@ -62,9 +62,14 @@ tests/           pytest; tests/cases holds our own test inputs (a probe block, e
 3. `kerf check`: every figure of the table - attenuator, driver and chain - at tt, ss, ff and the supply
    sweep, 40 fixed-seed mismatch runs (attenuator rows and the chain's LO leakage) with their yield reports,
    and the area measured from the chain's layout (`build/check_chain.md`, `build/results_chain.json`).
-   About 40 minutes on 8 cores from an empty run cache (1,300 runs; the chain's transients dominate).
-4. The LEF views and the datasheet (`build/datasheet/`, text copy `docs/datasheet.md`).
-`make main` exits non-zero while any row fails: today OP1dB, OIP3, the dynamic range, S22 at ss and the
+   About 35 minutes on 8 cores from an empty run cache (1,300 runs; the chain's transients dominate).
+4. After `make pex` (the extracted views exist): `kerf check --view pex --corners tt,ss,ff`, the same
+   table on the extracted views at tt, ss and ff with the Monte Carlo (`build/check_chain_pex.md`,
+   `build/results_chain_pex.json`); about 70 minutes more on 8 cores. Without `make pex` it says so and the
+   post-layout columns read "not run".
+5. The LEF views and the datasheet (`build/datasheet/`, text copy `docs/datasheet.md`): the table with
+   pre- and post-layout columns, and a per-corner pre/post table with the shift of every figure.
+`make main` exits non-zero while any row fails: today OP1dB, OIP3, the dynamic range and the
 LO leakage's 95th percentile (see `docs/datasheet.md` and the closing notes).
 
 ## Measurements
