@@ -193,3 +193,33 @@ All benches have:
   - Both come from the ±10 % VDD/process dependence of the mirror bias. A VDD-independent bias (a regulated or cascoded PMOS feed, which needs more headroom than 1.08 V leaves) would let tt/ss run at the ff limit.
 - **Source impedance.** OP1dB and the gain shape were measured with a 50 Ω source. In the chain the mixer drives RFIN with a current source into about 117 Ω, and stage-1 clipping may set in differently there. The chain's tran bench decides.
 - No Monte Carlo yet. M4's current follows the MB0/MB1, MP0/MP2 and M3/M4 mismatch.
+
+## Post-layout (the extracted view, `make pex`): the driver does not survive extraction yet
+Measured 2026-12-16 on `sp_driver` at tt, schematic against the extracted layout (`kerf.pex`, capacitance
+from Magic's `.ext`):
+
+| | S21 at 24 GHz | peak S21 | S22 at 24 GHz | μ min |
+|---|---|---|---|---|
+| schematic | 16.0 dB | 16.0 dB at 24 GHz | −18.9 dB | 1.05 |
+| extracted | −1.3 dB | 5.1 dB at ≈ 20 GHz | −4.4 dB | 1.07 |
+
+Where the 17 dB go, found by removing one kind of parasitic from the extracted netlist at a time
+(ngspice, same bench; the reduced and the unreduced netlists agree within 0.15 dB):
+- all parasitic C removed: 6.9 dB; all parasitic R and C removed: 13.9 dB. The rest (2 dB) is the device
+  description: 250 fingers as drawn (w 2.5 µm, m, as/ad/ps/pd from the layout, `pre_layout=0`) instead of
+  one `ng=100` instance.
+- by net: the capacitance of X2 (M3/M4 gates, 240 fF, 164 fF of it to VSS) costs 4.6 dB and that of the output
+  drain OD (153 fF) 3 dB. The resistance of X2 costs 3.7 dB. The feed from the LX2 lead to the 110 gates
+  is 3.3 Ω (all gates in parallel), and 1.1 Ω of that is the one TopVia1 pad where the X2 spine drops onto
+  the gate line. Each Metal2 gate strap adds about 2 Ω more.
+- tried in the layout, extracted view at tt: gate line stacked Metal2–Metal5 along its whole length, −1.5 dB
+  (no gain); plus a 14.5 µm feed pad (more TopVia1s), −0.9 dB. Smaller spirals (retuning for the parasitic
+  C): L_DRV_X2 d_out 87 → 70 µm and L_DRV_OUT 114 → 95 µm give −0.5 dB. The loss is the tanks' Q, not only
+  their frequency.
+
+So the driver needs a layout-aware second pass before sign-off: both mirror-input nodes and the output
+node must carry far less routing capacitance and resistance. Options: gate straps on both sides of every
+row; the X2 and OD spines as short and narrow as the current allows; the spirals placed at the devices;
+no VSS metal under the X2/OD plates. Then the tanks are retuned on the extracted view. Until that is done,
+the post-layout chain fails its gain-related rows. The figures are in the closing notes and in the datasheet's
+pre/post table.
