@@ -206,8 +206,8 @@ from Magic's `.ext`):
 Where the 17 dB go, found by removing one kind of parasitic from the extracted netlist at a time
 (ngspice, same bench; the reduced and the unreduced netlists agree within 0.15 dB):
 - all parasitic C removed: 6.9 dB; all parasitic R and C removed: 13.9 dB. The rest (2 dB) is the device
-  description: 250 fingers as drawn (w 2.5 µm, m, as/ad/ps/pd from the layout, `pre_layout=0`) instead of
-  one `ng=100` instance.
+  description: every finger as drawn (w 2.5 µm, as/ad/ps/pd from the layout, `pre_layout=0`) instead of one
+  instance per device with `ng` fingers.
 - by net: the capacitance of X2 (M3/M4 gates, 240 fF, 164 fF of it to VSS) costs 4.6 dB and that of the output
   drain OD (153 fF) 3 dB. The resistance of X2 costs 3.7 dB. The feed from the LX2 lead to the 110 gates
   is 3.3 Ω (all gates in parallel), and 1.1 Ω of that is the one TopVia1 pad where the X2 spine drops onto
