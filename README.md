@@ -65,7 +65,8 @@ tests/           pytest; tests/cases holds our own test inputs (a probe block, e
    About 35 minutes on 8 cores from an empty run cache (1,300 runs; the chain's transients dominate).
 4. After `make pex` (the extracted views exist): `kerf check --view pex --corners tt,ss,ff`, the same
    table on the extracted views at tt, ss and ff with the Monte Carlo (`build/check_chain_pex.md`,
-   `build/results_chain_pex.json`); about 70 minutes more on 8 cores. Without `make pex` it says so and the
+   `build/results_chain_pex.json`); about two hours more on 8 cores (one extracted transient of the chain
+   takes 5-12 minutes against 2-3 on the schematic). Without `make pex` it says so and the
    post-layout columns read "not run".
 5. The LEF views and the datasheet (`build/datasheet/`, text copy `docs/datasheet.md`): the table with
    pre- and post-layout columns, and a per-corner pre/post table with the shift of every figure.
