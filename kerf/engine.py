@@ -8,6 +8,8 @@ A figure whose bench is missing or whose run failed is reported failed with the 
 
 from __future__ import annotations
 
+import re
+
 import itertools
 import time
 from dataclasses import dataclass, field, replace
@@ -178,6 +180,15 @@ class Engine:
                 self._models_inc = "\n".join(x for x in (self._models_inc, SOLVER) if x)
         return self._models_inc
 
+    def deck_extra(self, netlist: str) -> str:
+        """models_include() for one bench: without the extracted views' KLU option when the bench runs a
+        `.noise` (ngspice 45: "Noise simulation is not (yet) supported with 'option KLU'")."""
+        extra = self.models_include()
+        if re.search(r"^\s*\.noise\b", netlist, re.M | re.I):
+            from kerf.pex import SOLVER
+            extra = "\n".join(ln for ln in extra.split("\n") if ln.strip() != SOLVER)
+        return extra
+
     def run_name(self, fig, label: str) -> str:
         """The run folder's name (before its deck hash): block, bench, view if not the schematic, label."""
         tag = f"-{self.view}" if isinstance(self.view, str) and self.view != "sch" else ""
@@ -263,7 +274,7 @@ class Engine:
                     cond = {**fig.conditions, **sp}
                     params = _bit_voltages(bench_params(cond), c.vdd_v)
                     deck = build_deck(netlist, c, params, where=str(self.bench_sch(fig.block, fig.bench)),
-                                      extra=self.models_include())
+                                      extra=self.deck_extra(netlist))
                     jobs.append((self.run_name(fig, label), deck))
                     owners.append((len(results) - 1, label, sp, c))
             except KerfError as exc:

@@ -140,7 +140,7 @@ def _corner_points(engine, fig) -> dict:
             continue
         params = _bit_voltages(bench_params({**fig.conditions, **sp}), c.vdd_v)
         deck = build_deck(netlist, c, params, where=str(engine.bench_sch(fig.block, fig.bench)),
-                          extra=engine.models_include())
+                          extra=engine.deck_extra(netlist))
         name = engine.run_name(fig, label)
         key = deck_key(deck)
         d = env.RUNS / f"{name}-{key}"

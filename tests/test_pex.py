@@ -139,6 +139,19 @@ def test_unknown_view_is_an_error():
         Engine(view="spice", progress=False).netlist("driver", "sp_band")
 
 
+def test_noise_benches_on_the_extracted_view_run_without_klu():
+    """ngspice 45 refuses .noise under `.options klu` (the extracted views' solver): a noise bench's deck
+    leaves it out, every other bench keeps it, and the schematic view never has it."""
+    from kerf.pex import SOLVER
+
+    pexv, sch = Engine(view="pex", progress=False), Engine(progress=False)
+    noise = "V1 a 0 dc 0 ac 1\n.noise v(a) V1 lin 3 1e6 2e6\n"
+    sp = "V1 a 0 dc 0 ac 1\n.sp lin 3 1e9 2e9\n"
+    assert SOLVER in pexv.deck_extra(sp).splitlines()
+    assert SOLVER not in pexv.deck_extra(noise).splitlines()
+    assert SOLVER not in sch.deck_extra(sp).splitlines()
+
+
 # ---------------------------------------------------------------- planted faults
 def _planted(tmp_path: Path, extracted, block: str, edit) -> Path:
     p = tmp_path / f"{block}.pex.spice"
