@@ -78,9 +78,10 @@ class Sources:
         return self.files[p]
 
     def find(self, block: str, name: str, view: str = "schematic") -> tuple[dict | None, Path | None, dict | None]:
-        """(figure entry, its file, the whole file) of the results file that holds the figure: a full run
-        before a CI short form, and of those the newest (a block's own file may be older than a whole-chain
-        run made after a design change)."""
+        """(figure entry, its file, the whole file) of the results file that holds the figure: a run of the
+        whole table (no --figure/--corners restriction) before a partial one, a full run before a CI short
+        form, and of those the newest (a block's own file may be older than a whole-chain run made after a
+        design change)."""
         hits = []
         for p in _candidates(self.build, block, view):
             d = self._load(p)
@@ -88,10 +89,12 @@ class Sources:
                 continue
             for f in d["figures"]:
                 if f.get("name") == name:
-                    hits.append((not bool(d.get("short")), p.stat().st_mtime, f, p, d))
+                    sel = d.get("selection") or {}
+                    whole = not sel.get("figure") and not sel.get("corners")
+                    hits.append((whole, not bool(d.get("short")), p.stat().st_mtime, f, p, d))
         if not hits:
             return None, None, None
-        _, _, f, p, d = max(hits, key=lambda h: (h[0], h[1]))
+        _, _, _, f, p, d = max(hits, key=lambda h: h[:3])
         return f, p, d
 
 

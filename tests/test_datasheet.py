@@ -363,3 +363,23 @@ def test_no_curves_without_detail(tmp_path):
     assert [Path(c["file"]).name for c in w["ctx"]["curves"]] == ["chain_supply_sweep.png"]
     assert w["ctx"]["touchstone"] == []
     assert "No S-parameter run of the chain" in w["md"].read_text()
+
+
+def test_a_partial_newer_run_does_not_replace_the_whole_table(build, tmp_path):
+    """A later `kerf check --figure F --corners tt` (a debugging run) writes a results file too; the
+    datasheet keeps the run of the whole table. The same file marked as a whole-table run does win."""
+    b = tmp_path / "build"
+    shutil.copytree(build, b)
+    d = json.loads((b / "results_driver.json").read_text())
+    whole = next(f for f in d["figures"] if f["name"] == "driver_mu_min")["worst"]
+    part = json.loads(json.dumps(d))
+    part["selection"] = {"figure": "driver_mu_min", "corners": ["tt"], "mc": "none"}
+    part["figures"] = [f for f in part["figures"] if f["name"] == "driver_mu_min"]
+    part["figures"][0]["worst"] = 7.777
+    (b / "results_chain.json").write_text(json.dumps(part))        # newer than results_driver.json
+    md = datasheet.generate(SPEC, b, tmp_path / "o1", build_layout=False)["md"].read_text()
+    assert _num(_table(md, "row")["driver_mu_min"]["pre-layout"]) == pytest.approx(whole, rel=1e-3)
+    part["selection"] = {"figure": None, "corners": None, "mc": "all"}
+    (b / "results_chain.json").write_text(json.dumps(part))
+    md = datasheet.generate(SPEC, b, tmp_path / "o2", build_layout=False)["md"].read_text()
+    assert _table(md, "row")["driver_mu_min"]["pre-layout"] == "7.777"
