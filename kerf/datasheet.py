@@ -471,8 +471,13 @@ def context(spec, build: Path = BUILD, out: Path | None = None, build_layout: bo
             shutil.copyfile(t["src"], Path(out) / t["name"])
         touchstone.append({"name": t["name"], "source": _rel(t["src"]), "what": t["what"]})
     pp = [x for row in spec.rows for f in row.figures for x in prepost(f, src)]
+    post_figs = {}
+    for x in pp:
+        post_figs[x["name"]] = post_figs.get(x["name"], True) and x["result"] == "pass"
     return {
         "prepost": pp,
+        "n_post": len(post_figs),
+        "n_post_fail": sum(not ok for ok in post_figs.values()),
         "title": "KERF 24 GHz transmit chain, IHP SG13G2: datasheet",
         "created": time.strftime("%Y-%m-%d", time.gmtime()),   # the date only: no churn in the committed copy
         "spec": _rel(spec.path),

@@ -207,10 +207,13 @@ def test_pre_post_table_per_corner_with_shift_and_limit(build, tmp_path):
     assert _num(tt["post-layout"]) == pytest.approx(mu_tt + 0.05, rel=1e-3)
     assert float(tt["shift"]) == pytest.approx(0.05, rel=1e-2)
     assert tt["post-layout result"] == "pass"
+    counts = re.search(r"Post-layout \(extracted views\): (\d+) of (\d+) figures pass, (\d+) fail", md)
+    n_fail = int(counts.group(3))
     figs["driver_mu_min"]["corners"]["tt"]["value"] = lim.min - 0.01         # planted: beyond the limit
     (b / "results_driver_pex.json").write_text(json.dumps(d))
     md = datasheet.generate(SPEC, b, tmp_path / "out2", build_layout=False)["md"].read_text()
     assert _prepost(md)[("driver_mu_min", "tt")]["post-layout result"] == "**FAIL**"
+    assert re.search(r"Post-layout \(extracted views\): \d+ of \d+ figures pass, (\d+) fail", md).group(1) == str(n_fail + 1)
     assert not any(k[0] == "step_error_db" for k in t)      # no extracted results: no row invented
 
 
