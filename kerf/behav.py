@@ -74,7 +74,7 @@ def openvaf_version() -> str:
 
 
 def compile_model(va: Path = VA, out_dir: Path = BUILD) -> Path:
-    """The OSDI library of the model, built once per source text (never -march=native: --target_cpu generic)."""
+    """The OSDI library of the model, built once per source text (compiled for a generic CPU: --target_cpu generic, never for the host)."""
     va = Path(va)
     src = va.read_bytes()
     key = hashlib.sha256(src + openvaf_version().encode()).hexdigest()[:12]

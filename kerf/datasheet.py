@@ -198,12 +198,17 @@ def prepost(spec_fig, src: Sources) -> list[dict]:
                       m.get("stat_reason") or ""))
     out = []
     for c, a, b, why in items:
-        ok = b is not None and f.limit.passes(b)
-        out.append({"name": f.name, "unit": f.unit, "corner": c, "limit": limit_cell(None, f),
-                    "pre": fmt(a) if a is not None else (NOT_RUN if e is None or c not in pre and not c.startswith("MC") else FAILED),
+        is_mc = c.startswith("MC ")
+        if a is not None:
+            pre_cell = fmt(a)
+        elif e is None or (c not in pre and not is_mc):
+            pre_cell = NOT_RUN          # the schematic view was not run there
+        else:
+            pre_cell = FAILED
+        out.append({"name": f.name, "corner": c, "limit": limit_cell(None, f), "pre": pre_cell,
                     "post": fmt(b) if b is not None else f"{FAILED} ({why or 'no value'})",
                     "shift": f"{b - a:+.3g}" if a is not None and b is not None else "n/a",
-                    "result": "pass" if ok else "**FAIL**",
+                    "result": "pass" if b is not None and f.limit.passes(b) else "**FAIL**",
                     "short": bool(pdoc.get("short"))})
     return out
 
@@ -471,13 +476,10 @@ def context(spec, build: Path = BUILD, out: Path | None = None, build_layout: bo
             shutil.copyfile(t["src"], Path(out) / t["name"])
         touchstone.append({"name": t["name"], "source": _rel(t["src"]), "what": t["what"]})
     pp = [x for row in spec.rows for f in row.figures for x in prepost(f, src)]
-    post_figs = {}
-    for x in pp:
-        post_figs[x["name"]] = post_figs.get(x["name"], True) and x["result"] == "pass"
     return {
         "prepost": pp,
-        "n_post": len(post_figs),
-        "n_post_fail": sum(not ok for ok in post_figs.values()),
+        "n_post": len({x["name"] for x in pp}),
+        "n_post_fail": len({x["name"] for x in pp if x["result"] != "pass"}),
         "title": "KERF 24 GHz transmit chain, IHP SG13G2: datasheet",
         "created": time.strftime("%Y-%m-%d", time.gmtime()),   # the date only: no churn in the committed copy
         "spec": _rel(spec.path),

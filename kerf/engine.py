@@ -8,9 +8,8 @@ A figure whose bench is missing or whose run failed is reported failed with the 
 
 from __future__ import annotations
 
-import re
-
 import itertools
+import re
 import time
 from dataclasses import dataclass, field, replace
 from pathlib import Path
@@ -175,18 +174,16 @@ class Engine:
                 self._models_inc = f".include {lib}"
             if not isinstance(self.view, str):
                 self._models_inc = "\n".join(x for x in (self._models_inc, self.view.deck_extra()) if x)
-            elif self.view != "sch":
-                from kerf.pex import SOLVER
-                self._models_inc = "\n".join(x for x in (self._models_inc, SOLVER) if x)
         return self._models_inc
 
     def deck_extra(self, netlist: str) -> str:
-        """models_include() for one bench: without the extracted views' KLU option when the bench runs a
-        `.noise` (ngspice 45: "Noise simulation is not (yet) supported with 'option KLU'")."""
+        """What every deck of this bench gets besides the netlist: models_include(), and on an extracted
+        view the KLU solver (kerf.pex.SOLVER) unless the bench runs a `.noise` (ngspice 45: "Noise
+        simulation is not (yet) supported with 'option KLU'")."""
         extra = self.models_include()
-        if re.search(r"^\s*\.noise\b", netlist, re.M | re.I):
+        if isinstance(self.view, str) and self.view != "sch" and not re.search(r"^\s*\.noise\b", netlist, re.M | re.I):
             from kerf.pex import SOLVER
-            extra = "\n".join(ln for ln in extra.split("\n") if ln.strip() != SOLVER)
+            extra = "\n".join(x for x in (extra, SOLVER) if x)
         return extra
 
     def run_name(self, fig, label: str) -> str:

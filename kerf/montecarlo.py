@@ -116,7 +116,7 @@ def sensitivity(engine: Engine, fr: FigureResult, top: int = 6) -> list[tuple[st
     for s in seeds:
         c = C.mismatch(s)
         params = _bit_voltages(bench_params({**fig.conditions, **sweep0}), c.vdd_v)
-        decks.append((f"{fig.block}-{fig.bench}-mcop{s}", build_deck(body, c, params, extra=engine.models_include())))
+        decks.append((f"{fig.block}-{fig.bench}-mcop{s}", build_deck(body, c, params, extra=engine.deck_extra(body))))
     runs = run_many(decks, engine.jobs, progress="sensitivity" if engine.progress else None)
     dv = np.zeros((len(seeds), len(devs)))
     for i, r in enumerate(runs):

@@ -137,7 +137,7 @@ def _deck(view: str, name: str, spec) -> tuple[str, str]:
     f = e.effective(spec.figure(name))
     label, sp, c = next(p for p in e.plan(f) if p[0] == "tt")
     deck = build_deck(e.netlist(f.block, f.bench), c, _bit_voltages(bench_params({**f.conditions, **sp}), c.vdd_v),
-                      extra=e.models_include())
+                      extra=e.deck_extra(e.netlist(f.block, f.bench)))
     return deck, deck_key(deck)
 
 
@@ -149,7 +149,8 @@ def test_extracted_runs_never_share_cache_entries_with_schematic_runs(chain):
         assert "extracted view 'pex'" in dx and "extracted view 'pexfull'" in df and "extracted view" not in ds
         # the bench itself is the same: only the chain's subcircuit (and the solver option) differ
         assert re.search(r"^x1 VDD \S+ IFP IFN LOP LON RFOUT B0 B1 B2 IREF chain$", dx, re.M)
-        assert pex.SOLVER in dx and pex.SOLVER not in ds
+        # (KLU on the extracted view except under .noise, which ngspice 45 refuses with it)
+        assert (pex.SOLVER in dx) == (".noise" not in dx) and pex.SOLVER not in ds
 
 
 def test_short_bench_on_the_extracted_chain(chain):
