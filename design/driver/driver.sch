@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {KERF 24 GHz driver: two cascaded current-mirror stages (1:N1, 1:N2), L_RES+C_B gate-drain neutralisation of the output device, on-chip bias from IBIAS (100 uA in)} -600 -900 0 0 0.4 0.4 {}
-T {bias: IBIAS -> MB0 (diode) -> MB1 -> MP0 (diode) -> MP1 (RFIN feed), MP2 (X2 feed)} -600 -560 0 0 0.25 0.25 {}
+T {bias: IBIAS -> MB0 (diode) -> MB1 -> MP0 (diode) -> MP1 (RFIN feed, into the cold end of LIN: NIN), MP2 (X2 feed, into the cold end of LX2: NX2)} -600 -560 0 0 0.25 0.25 {}
 T {stage 1: M1 diode at RFIN, M2 = N1 x M1; LIN+CIN resonate RFIN; LD2 drain choke; CC couples into X2} -600 -260 0 0 0.25 0.25 {}
 T {stage 2: M3 diode at X2, M4 = N2 x M3; LX2+CX2 resonate X2; LRES+CB neutralise Cgd of M4; LO drain choke || RLO; CO output DC block} -600 40 0 0 0.25 0.25 {}
 C {iopin.sym} -600 -800 0 0 {name=p1 lab=VDD}
@@ -57,7 +57,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} -30 -420 0 1 {name=l18 sig_type=std_logic lab=RFIN}
+C {lab_pin.sym} -30 -420 0 1 {name=l18 sig_type=std_logic lab=NIN}
 C {lab_pin.sym} -70 -450 0 0 {name=l19 sig_type=std_logic lab=PB}
 C {lab_pin.sym} -30 -480 0 1 {name=l20 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -30 -450 0 1 {name=l21 sig_type=std_logic lab=VDD}
@@ -69,7 +69,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 120 -420 0 1 {name=l22 sig_type=std_logic lab=X2}
+C {lab_pin.sym} 120 -420 0 1 {name=l22 sig_type=std_logic lab=NX2}
 C {lab_pin.sym} 80 -450 0 0 {name=l23 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 120 -480 0 1 {name=l24 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 120 -450 0 1 {name=l25 sig_type=std_logic lab=VDD}

@@ -24,7 +24,8 @@
 # (LD2, LO) on one TopMetal1 spine, col C carries X2 (LX2, LRES) on another. Stage 1 (M1, M2) and CIN sit
 # in col A of the strip, the bias block (MB0, MB1, MP0, MP1, CPB) below it, stage 2 (M4, M3, with MP2 in
 # the same p+ ring) at col C's left, CC/CO/RLO beside the VDD spine, CX2/CB right of the X2 spine.
-# Long runs: TopMetal2 tracks across the strip (VDD top, VSS bottom, D2, X2, PB, RFOUT); TopMetal1 for
+# The PMOS feeds MP1 and MP2 end at the cold ends of LIN (NIN) and LX2 (NX2), not on the RF nodes.
+# Long runs: TopMetal2 tracks across the strip (VDD top, VSS bottom, D2, X2, NX2 feed, PB, RFOUT); TopMetal1 for
 # leads, spines and the output node OD.
 
 # ------------------------------------------------------------------ inputs
@@ -432,6 +433,7 @@ set D2y  {72.0 74.5}
 set X2y  {72.0 74.5}
 set PBy  {76.5 79.0}
 set OUTy {39.0 44.0}
+set NXy  {62.0 64.5}
 lassign $VDDy vd0 vd1
 lassign $VSSy vs0 vs1
 R m7 0 $vd0 $XR $vd1
@@ -498,9 +500,13 @@ TV2 [expr {$pgx0 - 1.5}] [expr {[lindex $PBy 0] + 0.3}] [expr {$pgx1 - 0.2}] [ex
 # source (VDD): TopMetal1 from the source bus up to the VDD rail
 R m6 [expr {$psx0 + 1.5}] $psy1 $psx1 $vd1
 TV2 [expr {$psx0 + 1.6}] [expr {$vd0 + 0.3}] [expr {$psx1 - 0.1}] [expr {$vd1 - 0.3}]
-# drain (X2): TopMetal1 up to the X2 track
-R m6 $pdx0 $pdy1 $pdx1 [lindex $X2y 1]
-TV2 [expr {$pdx0 + 0.5}] [expr {[lindex $X2y 0] + 0.3}] [expr {$pdx1 - 0.5}] [expr {[lindex $X2y 1] - 0.3}]
+# drain (NX2, the cold end of LX2: the feed's drain capacitance sits behind the spiral, on CX2, not on
+# the RF node X2): TopMetal1 up to the NX2 feed track, TopMetal2 along it to the NX2 lead
+if {[net MP2 0] ne "NX2"} { die "MP2: drain [net MP2 0], floorplan expects NX2" }
+R m6 $pdx0 $pdy1 $pdx1 [lindex $NXy 1]
+TV2 [expr {$pdx0 + 0.5}] [expr {[lindex $NXy 0] + 0.3}] [expr {$pdx1 - 0.5}] [expr {[lindex $NXy 1] - 0.3}]
+R m7 $pdx0 [lindex $NXy 0] $nx1 [lindex $NXy 1]
+TV2 [expr {$nx0 + 0.5}] [expr {[lindex $NXy 0] + 0.3}] [expr {$nx1 - 0.5}] [expr {[lindex $NXy 1] - 0.3}]
 
 # ================================================================== CC, CO, RLO (col B, right of the spine)
 set CC [cap_at CC [expr {$d2x1 + 2.0 + [devp CC w] / 2.0 + 0.6 + 10.0}] [expr {$H - 2.0 - [devp CC l] / 2.0 - 0.6}]]
@@ -594,8 +600,8 @@ lassign [dict get $S1 dbus M2] dx0 dy0 dx1 dy1
 R m6 $dx0 $dy1 $dx1 [lindex $D2y 1]
 TV2 [expr {$dx0 + 0.5}] [expr {[lindex $D2y 0] + 0.3}] [expr {$dx1 - 0.5}] [expr {[lindex $D2y 1] - 0.3}]
 R m7 $dx0 [lindex $D2y 0] $d2x1 [lindex $D2y 1]
-# RFIN: the LIN lead runs down through the strip to the bias block (MP1 drain); pin on a TopMetal2 stub
-R m6 $rf0 -24.0 $rf1 $YT
+# RFIN: the LIN lead ends at the pin, a TopMetal2 stub (the MP1 feed enters at NIN, below)
+R m6 $rf0 10.5 $rf1 $YT
 TV2 [expr {$rf0 + 0.5}] 11.3 [expr {$rf1 - 0.5}] 13.2
 R m7 0 11.0 $rf1 13.5
 PIN RFIN m7 1.0 12.25
@@ -659,11 +665,14 @@ ST $sx0 -56.0 $sx1 -52.0 3 6
 R m6 $sx0 -56.0 [expr {$vdx + 4.0}] -52.0
 lassign [dict get $CPB tm1] c1 c2 c3 c4
 R m6 [expr {[dict get $CPB cx] - 3.0}] -53.0 [expr {[dict get $CPB cx] + 3.0}] [expr {$c2 + 1.0}]
-# RFIN: MP1 drain bus up, stacked to TopMetal1, TopMetal1 to the RFIN lead
+# NIN (the cold end of LIN, on CIN: the feed's drain capacitance stays off the RF node RFIN): MP1 drain
+# bus up, stacked to TopMetal1, TopMetal1 to the NIN lead, which runs down through the strip to it
+if {[net MP1 0] ne "NIN"} { die "MP1: drain [net MP1 0], floorplan expects NIN" }
 lassign [dict get $B2 dbus MP1] dx0 dy0 dx1 dy1
 R m3 $dx0 $dy1 $dx1 -21.0
 ST $dx0 -24.0 $dx1 -21.0 3 6
-R m6 [expr {min($dx0, $rf0)}] -24.0 [expr {max($dx1, $rf1)}] -21.0
+R m6 [expr {min($dx0, $ni0)}] -24.0 [expr {max($dx1, $ni1)}] -21.0
+R m6 $ni0 -24.0 $ni1 36.0
 
 # ================================================================== guard rings (p+, VSS)
 # stage 1 (S1), stage 2 with MP2 (S2), bias (B1 + B2). Each ring is tied to VSS through its source bus
