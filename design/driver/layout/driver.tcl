@@ -439,7 +439,9 @@ lassign $VSSy vs0 vs1
 R m7 0 $vd0 $XR $vd1
 R m7 0 $vs0 $XR $vs1
 PIN VDD m7 1.0 [expr {($vd0 + $vd1) / 2.0}]
-PIN VSS m7 1.0 [expr {($vs0 + $vs1) / 2.0}]
+# VSS pin at the right edge, beside RFOUT: the output stage's ground reference is where its RF output
+# leaves (a ground-signal pair), not 470 um away at the left edge
+PIN VSS m7 [expr {$XR - 1.0}] [expr {($vs0 + $vs1) / 2.0}]
 
 # ---- column B: VDD spine (LD2.LA, LO.LA), D2 lead, OD lead
 set la1 [lead LD2 la]; set la2 [lead LO la]
@@ -477,6 +479,20 @@ lassign [dict get $S2 gline] gx0 gy0 gx1 gy1
 R m2 $gx0 $gy1 $gx1 [expr {$gy1 + 4.5}]
 ST $gx0 [expr {$gy1 + 2.0}] $gx1 [expr {$gy1 + 4.5}] 2 6
 R m6 $gx0 [expr {$gy1 + 2.0}] $xx0 [expr {$gy1 + 4.5}]
+# ... and at every row: the spine runs beside the gate line, so each row's gate straps are fed from the
+# spine through a Metal2 bridge and a Metal2-TopMetal1 stack under the spine, at the row's own height
+# (the extracted view showed the single feed at the top as the largest loss of the driver: the 2 um
+# Metal2 gate line carried the 24 GHz gate current of all 110 gates over up to 60 um)
+foreach {dn nr} [list M4 $M4ROWS M3 $M3ROWS] {
+    set hy [dict get [mos_info $dn $nr] hy]
+    if {![info exists yrow]} { set yrow 16.0 }
+    for {set r 0} {$r < $nr} {incr r} {
+        set cy [expr {$yrow + $hy}]
+        R m2 $gx0 [expr {$cy - 0.9}] [expr {$xx1 - 0.5}] [expr {$cy + 0.9}]
+        ST [expr {$xx0 + 1.5}] [expr {$cy - 0.9}] [expr {$xx1 - 0.5}] [expr {$cy + 0.9}] 2 6
+        set yrow [expr {$yrow + 2 * $hy + 1.0}]
+    }
+}
 # source bus (VSS): TopMetal1 down to the VSS rail
 lassign [dict get $S2 sbus] sx0 sy0 sx1 sy1
 R m6 $sx0 [expr {$vs0}] $sx1 $sy0

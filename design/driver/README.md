@@ -14,12 +14,14 @@ The block uses kit devices only (`sg13_lv_nmos`, `sg13_lv_pmos`, `rppd`, `cap_cm
               LD2            MP1 (PB)        MP2 (PB)       LO  ‖ RLO   │
               │              │               │              │           │
  RFIN ──┬─────┼── M1 diode   │    CC         │              │           │
-        │     D2 ────────────┼────||──── X2 ─┴── M3 diode    OD ──||── RFOUT
+        │     D2 ────────────┼────||──── X2 ─┼── M3 diode    OD ──||── RFOUT
   LIN   │     │              │               │                 CO
-   │    M2 (gate RFIN)       │      LX2      M4 (gate X2, drain OD)
-  CIN   │                    │       │       │
-   │    VSS                  │      CX2      └─ LRES ── CB ── OD   (gate–drain, thesis eq. 3.21)
-  VSS   (M1 gate = drain = RFIN; M2 gate = RFIN)
+   │    M2 (gate RFIN)       │      LX2      │  M4 (gate X2, drain OD)
+  NIN ──┼────────────────────┘       │       │
+  CIN   │                          NX2 ──────┘
+   │    VSS                         CX2       LRES ── CB : X2 to OD (gate–drain, thesis eq. 3.21)
+  VSS   (M1 gate = drain = RFIN; M2 gate = RFIN; MP1 -> NIN and MP2 -> NX2: the feeds' DC reaches
+         M1 and M3 through LIN and LX2)
 ```
 
 - **Stage 1 (1:4).** The diode `M1` sets RFIN, which is where the mixer's current enters. `M2` = 4×`M1`.
@@ -35,6 +37,10 @@ The block uses kit devices only (`sg13_lv_nmos`, `sg13_lv_pmos`, `rppd`, `cap_cm
 - **Bias, all on chip from IBIAS.**
   - The diode `MB0` takes the 100 µA. `MB1` (2×) sinks 200 µA from the PMOS diode `MP0`.
   - `MP1` (×4.375) feeds the RFIN diode (0.83 mA). `MP2` (×8.75) feeds the X2 diode (1.66 mA).
+  - Both feeds end at the *cold* end of the node's shunt spiral: MP1's drain on NIN (LIN's end on CIN),
+    MP2's drain on NX2 (LX2's end on CX2). The DC current reaches M1 and M3 through the spiral
+    (0.3 Ω), and the PMOS drain capacitance (about 40 fF and 70 fF) sits on the decoupled end, not on
+    the RF node. See "Feeds at the cold ends" below for what that bought.
   - `CPB` decouples the PMOS gate line PB to VDD.
   - A PMOS current feed was chosen over resistive feed from VDD. A resistor would make I(M3), and so I(M4), follow VDD: about ±25 % over 1.08–1.32 V. It would also load the RF nodes with its conductance.
   - No DC current flows through the RFIN pin.
