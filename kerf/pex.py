@@ -98,9 +98,11 @@ What it does not capture:
   dropped with its capacitors (count and total in the header of the netlist), as the kit's rppd model
   already has the body-to-substrate capacitance (its postsim switch is left 0: head and contact
   resistance stay in the model);
-- a pin drawn with several labels is one port, attached where Magic's extresist puts the net's drive
-  point (one of its labels): the others are points of the same net, joined by the routing only (the
-  summary lists such pins);
+- a pin drawn with several labels (pads of one pin, bonded to one external net) is one port attached at
+  every label: extresist names the rnode of each labelled point after the label, so all of them are the
+  port node (seen in the attenuator's and the chain's .res.ext: two `rnode "VSS"` in the chain, at the
+  bottom pad and at the driver's edge pad); the bond wires and the package are not modelled (the summary
+  lists such pins);
 - instance names differ from the schematic's (figures reading a schematic device's operating point do
   not apply).
 """
@@ -133,7 +135,7 @@ class PexResult:
                 + (f"  dropped: {c.get('floating_nodes', 0)} rppd body nodes without a DC path, "
                    f"{c.get('floating_c', 0)} C ({c.get('floating_c_ff', 0):.2f} fF)\n")
                 + (f"  spirals: {sp}\n" if sp else "")
-                + (f"  pins with several labels (one port at Magic's drive point): "
+                + (f"  pins with several labels (one port, attached at every label): "
                    + ", ".join(f"{p} ({n})" for p, n in c["multi_label_pins"].items()) + "\n"
                    if c.get("multi_label_pins") else ""))
 

@@ -190,7 +190,7 @@ to zero resistance at a time splits it into three parts: the series-branch nets 
 nets add 0.09 dB, and the shunt-arm nets take back 0.12 dB. The IL0 of the extracted view is 0.54 dB at tt. No device size was changed.
 
 Notes on the extractor (checked, `kerf/pex.py` unchanged):
-- **A pin with several labels is attached at every label, not only at one.** The pex notes say otherwise.
+- **A pin with several labels is attached at every label, not only at one.** The pex notes said otherwise until session 10; they now say so.
   - Evidence: `extresist` names each labelled point's rnode after the label (`build/pex/attenuator/attenuator.res.ext`
     has four `rnode "VSS"`, now and three before), so all of them become the one port node.
   - The results do not depend on this. With only the TopMetal1 VSS label left (a throw-away planted copy), the tt/ss/ff
