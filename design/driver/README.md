@@ -89,6 +89,41 @@ With a current drive (a 2 kΩ Norton source, as the mixer is), the driver alone 
 6.2 dBm (tt, 1:4 stage) with 1.9 mA into RFIN: in the chain the mixer, not the driver's stage 1, compresses
 first (design/mixer/README.md). The tables below are the 1:4 design's, kept for the record.
 
+## Feeds at the cold ends (issue 4/6, session 10)
+
+The PMOS feeds used to end on the RF nodes: MP1's drain on RFIN, MP2's on X2. A PMOS drain of 70 µm and
+140 µm adds junction and overlap capacitance to the two mirror inputs, which the tanks then had to
+resonate out with less Q to spare. Both feeds now end on the *cold* end of the node's shunt spiral (NIN on
+CIN, NX2 on CX2). The DC current reaches M1 and M3 through LIN and LX2; the feeds' capacitance sits on the
+decoupling caps. Nothing else changed: no size, no spiral, no bias current.
+
+Measured on the engine's decks (driver alone, `sp_band`, 50 Ω source; before → after):
+
+| corner | S21 at 24 GHz | S12 worst in band | S22 worst in band (driver alone) | μ min |
+|---|---|---|---|---|
+| tt | 16.0 → 16.8 dB | −38.5 → −38.3 dB | −15.4 → −13.1 dB | 1.05 → 1.05 |
+| ss | 13.1 → 14.1 dB | −36.9 → −37.2 dB | −13.1 → −11.9 dB | 1.06 → 1.06 |
+| ff | 17.5 → 18.3 dB | −39.1 → −39.3 dB | −14.8 → −14.8 dB | 1.04 → 1.04 |
+
+The driver's large-signal capability, driven as the mixer drives it (two equal tones at 23.8 and
+24.0 GHz, the mixer's two sidebands, from a Norton current source behind a model of the mixer's output:
+L_MIX_OUT, 150 fF, 2 kΩ, 1 pF), output 1 dB compression per tone: ss 0.08 → 1.11 dBm, VDD 1.0 V −0.60 →
+1.48 dBm, ff 2.21 → 4.10 dBm. In the chain (build/check_chain.md, full sweep) OP1dB moved from 0.72 / −3.31 /
+1.63 dBm to 1.78 / −2.90 / 3.52 dBm (tt/ss/ff) and from −3.74 to −1.95 dBm at 1.0 V; the chain's S22 from
+−12.3 / −10.5 / −12.3 dB to −15.0 / −13.6 / −16.6 dB. Supply current and gain are unchanged (43.9 mA at ff).
+
+**Why the driver cannot carry OP1dB ≥ 2 dBm at 1.0 V.** The mixer is double-sideband: the driver amplifies
+two tones of equal power (LO ± IF), so its per-tone 1 dB point lies 4–6 dB below its one-tone point. At
+VDD 1.0 V the drain of M4 sits at about 0.90 V and can swing to about 0.25 V; a per-tone output of 2 dBm
+into the drain's ≈ 50 Ω load needs a two-tone peak of 2·√(2·1.6 mW·50 Ω) ≈ 0.8 V, and about 16 mA of
+peak current per tone. A lower load line (25–30 Ω) fits the voltage but needs 23–25 mA in M4 at 1.0 V,
+i.e. about 29 mA at ff with today's supply sensitivity (+19 % over 1.0–1.32 V, below), while ff already
+draws 43.9 of 45 mA. A random search over the bias and the output network (40 points: feed ratios, M1, the
+five spirals, RLO, CO, CB; driver alone, S22 ≤ −12 dB, S12 ≤ −33 dB, μ ≥ 1.02) did not take the per-tone
+OP1dB at 1.0 V above 2.0 dBm at any current the ff corner can afford. Longer (1 µm) PMOS feeds and wider
+bias mirrors (tried) cut the supply sensitivity of M4's current only from +24 % to +19 %: what is left is
+M4/M3's own channel-length modulation (+6.7 %), MB1's (+6 %) and MP2's (+4 %).
+
 ## Against the hand analysis (hand/README.md)
 
 | item | hand | simulated design | why it moved |
@@ -229,3 +264,35 @@ row; the X2 and OD spines as short and narrow as the current allows; the spirals
 no VSS metal under the X2/OD plates. Then the tanks are retuned on the extracted view. Until that is done,
 the post-layout chain fails its gain-related rows. The figures are in the closing notes and in the datasheet's
 pre/post table.
+
+### Session 10: the feeds, the gate feed and the ground pin
+
+Three changes, each measured on `sp_driver` at tt on the extracted view (reduced netlist):
+
+| layout | S21 at 24 GHz | peak S21 | S21 at 24 GHz, ss |
+|---|---|---|---|
+| as in session 9 | −1.3 dB | 5.1 dB at ≈ 20 GHz | |
+| feeds at the cold ends (MP1 → NIN, MP2 → NX2; RFIN lead ends at its pin) | 1.5 dB | 5.8 dB at 20 GHz | −1.2 dB |
+| + M4/M3 gate line fed from the X2 spine at every row (a Metal2 bridge and a Metal2–TopMetal1 stack per row), VSS pin beside RFOUT | 2.6 dB | 9.6 dB at 20 GHz | −0.1 dB |
+
+The gate feed took X2's resistance from the largest loss to a small one: shorting X2's extracted resistors
+now adds 0.8 dB to the peak (4.4 dB before). What is left, by removing one kind of parasitic at a time:
+- the capacitance of X2, OD and D2 together: without it S21 at 24 GHz is 10.9 dB (peak 11.4 dB at 23 GHz);
+  with also the resistance of X2, VSS and OD removed, 13.4 dB. The schematic has 16.8 dB; about 2 dB of the
+  rest is the device description (every finger as drawn, `pre_layout=0`).
+- extracted node capacitances: X2 221 fF, OD 154 fF, D2 72 fF. X2 and D2 are one RF node through CC
+  (2.1 pF, 3 Ω at 24 GHz): 293 fF of routing and plate capacitance against about 320 fF of M3/M4 gate
+  capacitance, so the node resonates at 20 GHz instead of 24. Magic's .ext gives X2's metal as Metal2
+  509 µm² with 1183 µm of edge (the gate straps, 0.275 µm from the source and drain stripes of 12 rows, and
+  the gate line), Metal5 1692 µm² (CC's bottom plate, 1400 µm², and its tab) and TopMetal1 1063 µm² (the
+  spine); OD's as TopMetal1 2354 µm² (the 170 µm OD line, the drain bus top, CO's top plate) and Metal5
+  1079 µm² (CB's bottom plate and its line to the drain bus).
+- retuning the five spirals for the extracted view (a 36-point random search before the gate-feed change)
+  reached 4.4 dB at 24 GHz, and put the schematic view at 8.8 dB with S22 −5.6 dB: not adopted. The spirals
+  are shared by both views, and half a node's capacitance in routing is not something a spiral can absorb.
+
+So the second pass this block still needs is a stage-2 layout made for 24 GHz: M4/M3 with gate straps that
+do not run beside the source/drain stripes (straps above the row on Metal3+, stripes on Metal1/Metal2 only
+between the fingers), CC turned into the X2 node's own plate next to M4, the spirals' leads landing on the
+devices, and the OD bus and line as short as the current allows. The chain's post-layout figures follow
+from the driver's (`docs/datasheet.md`, pre/post table).
