@@ -39,8 +39,8 @@ C {lab_pin.sym} -250 -780 0 0 {name=l6 sig_type=std_logic lab=IB}
 C {lab_pin.sym} -210 -750 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -210 -780 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -60 -780 0 0 {name=MPD
-l=0.13u
-w=2.5u
+l=0.2u
+w=3.75u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -169,9 +169,9 @@ m=1
 C {lab_pin.sym} -230 -490 0 1 {name=l41 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} -230 -430 0 1 {name=l42 sig_type=std_logic lab=GPA}
 C {sg13g2_pr/sg13_lv_pmos.sym} -60 -460 0 0 {name=MPA
-l=0.13u
-w=300u
-ng=120
+l=0.2u
+w=450u
+ng=180
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -346,9 +346,9 @@ m=1
 C {lab_pin.sym} -230 -170 0 1 {name=l89 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} -230 -110 0 1 {name=l90 sig_type=std_logic lab=GPB}
 C {sg13g2_pr/sg13_lv_pmos.sym} -60 -140 0 0 {name=MPB
-l=0.13u
-w=300u
-ng=120
+l=0.2u
+w=450u
+ng=180
 m=1
 model=sg13_lv_pmos
 spiceprefix=X

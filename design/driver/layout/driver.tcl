@@ -684,11 +684,17 @@ R m6 [expr {[dict get $CPB cx] - 3.0}] -53.0 [expr {[dict get $CPB cx] + 3.0}] [
 # NIN (the cold end of LIN, on CIN: the feed's drain capacitance stays off the RF node RFIN): MP1 drain
 # bus up, stacked to TopMetal1, TopMetal1 to the NIN lead, which runs down through the strip to it
 if {[net MP1 0] ne "NIN"} { die "MP1: drain [net MP1 0], floorplan expects NIN" }
+# (up beside the bias pmos and over CPB's top plate on a TopMetal1 jog, then along the NIN lead)
 lassign [dict get $B2 dbus MP1] dx0 dy0 dx1 dy1
 R m3 $dx0 $dy1 $dx1 -21.0
 ST $dx0 -24.0 $dx1 -21.0 3 6
-R m6 [expr {min($dx0, $ni0)}] -24.0 [expr {max($dx1, $ni1)}] -21.0
-R m6 $ni0 -24.0 $ni1 36.0
+set njx [expr {$dx1 + 1.0}]
+set njy [expr {[lindex [dict get $CPB m5] 3] + 2.4}]
+if {$njx + 2.0 + 1.64 > [lindex [dict get $CPB tm1] 0]} { die "MP1 -> NIN: no room between the bias pmos and CPB" }
+R m6 $dx0 -24.0 [expr {$njx + 2.0}] -21.0
+R m6 $njx -24.0 [expr {$njx + 2.0}] [expr {$njy + 2.0}]
+R m6 $njx $njy [expr {max($ni1, $njx + 2.0)}] [expr {$njy + 2.0}]
+R m6 $ni0 $njy $ni1 36.0
 
 # ================================================================== guard rings (p+, VSS)
 # stage 1 (S1), stage 2 with MP2 (S2), bias (B1 + B2). Each ring is tied to VSS through its source bus

@@ -1122,12 +1122,22 @@ set yvs1 [expr {[lindex $rung1 1]}]
 R m6 [expr {-$uL1 - 0.4}] $yvs0 [expr {$uL1 + 0.4}] $yvs1
 set yvd0 [expr {$yP0 + 0.5}]
 set yvd1 [expr {[dict get $PLP yT]}]
-R m6 [expr {-$uL1 - 0.4}] $yvd0 [expr {$uL1 + 0.4}] $yvd1
+if {$yvd1 - $yvd0 > 28.0} {
+    # a plane over 30 um in both directions needs a slit (Slt.c.TM1): a 2.8 um slot on the axis, the
+    # plane joined above and below it by 4 um bands
+    R m6 [expr {-$uL1 - 0.4}] $yvd0 -1.4 $yvd1
+    R m6 1.4 $yvd0 [expr {$uL1 + 0.4}] $yvd1
+    R m6 -1.4 $yvd0 1.4 [expr {$yvd0 + 4.0}]
+    R m6 -1.4 [expr {$yvd1 - 4.0}] 1.4 $yvd1
+} else {
+    R m6 [expr {-$uL1 - 0.4}] $yvd0 [expr {$uL1 + 0.4}] $yvd1
+}
 foreach side {-1 1} {
     set SX $side
     RU via5 [expr {$uC0 + 0.1}] [expr {[dict get $PLN y0] + 0.1}] [expr {$uC0 + $BW - 0.1}] [expr {[dict get $PLN yT] - 0.1}]
     RU via5 [expr {$uL0 + 0.1}] [expr {$yvs0 + 0.5}] [expr {$uL1 - 0.1}] [expr {[lindex [dict get $PLN t3] 0] - 0.6}]
-    RU via5 [expr {$uC0 + 0.1}] [expr {$yvd0 + 0.1}] [expr {$uC0 + $BW - 0.1}] [expr {$yvd1 - 0.1}]
+    # (0.35 um from the plane's ends: Magic centres the cut array in the area, so 0.1 left TV1.d to chance)
+    RU via5 [expr {$uC0 + 0.1}] [expr {$yvd0 + 0.35}] [expr {$uC0 + $BW - 0.1}] [expr {$yvd1 - 0.35}]
 }
 set SX 1
 # VSS strap (TopMetal2) at the centre: rail -> VSS plane, with a tap on the bias row's VSS track
