@@ -73,7 +73,7 @@ Spirals (`design/spirals.yaml`; L_RES is the existing shared entry, the L_DRV_* 
 
 | name | use | geometry (d_out / w / s / turns) | L | Q(24 GHz) | SRF |
 |---|---|---|---|---|---|
-| L_DRV_IN | RFIN shunt | 71.5 / 6 / 2.1 / 2 | 0.363 nH | 8.8 | 93 GHz |
+| L_DRV_IN | RFIN shunt | 100 / 6 / 2.1 / 2 (71.5 until session 10) | 0.626 nH | 9.7 | 60 GHz |
 | L_DRV_D2 | M2 drain choke | 119 / 6 / 2.1 / 2 | 0.817 nH | 9.2 | 48 GHz |
 | L_DRV_X2 | X2 shunt | 87 / 10 / 2.1 / 1 | 0.164 nH | 11.8 | 169 GHz |
 | L_RES | M4 gate–drain | 96 / 8 / 2.1 / 2 (unchanged) | 0.497 nH | 11.4 | 65 GHz |
@@ -111,6 +111,13 @@ L_MIX_OUT, 150 fF, 2 kΩ, 1 pF), output 1 dB compression per tone: ss 0.08 → 1
 1.48 dBm, ff 2.21 → 4.10 dBm. In the chain (build/check_chain.md, full sweep) OP1dB moved from 0.72 / −3.31 /
 1.63 dBm to 1.78 / −2.90 / 3.52 dBm (tt/ss/ff) and from −3.74 to −1.95 dBm at 1.0 V; the chain's S22 from
 −12.3 / −10.5 / −12.3 dB to −15.0 / −13.6 / −16.6 dB. Supply current and gain are unchanged (43.9 mA at ff).
+
+**RFIN re-resonated.** With MP1's drain gone from RFIN, LIN (d_out 71.5 µm, 0.363 nH) resonated the node
+well above 24 GHz, and the chain (current drive into RFIN) lost gain to it; the driver alone with its 50 Ω
+source hardly noticed (S21 within 0.2 dB for LIN 71.5–100 µm, S12 and μ unchanged). In the chain at −40 dBm
+(IF pair already 450/0.2 µm): LIN 71.5 / 78 / 85 / 92 / 100 µm gave 12.3 / 13.9 / 15.0 / 15.6 / 15.8 dB at ss,
+19.1 / 20.4 / 21.1 / 21.4 / 21.4 dB at tt and 23.7 / 24.6 / 25.0 / 25.2 / 25.0 dB at ff: 100 µm (0.626 nH)
+also narrows the spread over corners.
 
 **Why the driver cannot carry OP1dB ≥ 2 dBm at 1.0 V.** The mixer is double-sideband: the driver amplifies
 two tones of equal power (LO ± IF), so its per-tone 1 dB point lies 4–6 dB below its one-tone point. At

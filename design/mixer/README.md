@@ -30,7 +30,7 @@ Per path (A: IF+, LO+; B: IF−, LO−):
 
 ### Bias, all from IB
 - `MB0` (diode) takes IB. `MB1` sinks 31 µA from the PMOS diode `MPD` (2.5 µm, one finger of the IF device): `VBP`.
-  The IF PMOS (120 fingers) runs at 120 × that current density: 3.4 mA per path (tt).
+  The IF PMOS (450/0.2 µm, 180 fingers) runs at 120 × the diode's current (MPD is 3.75/0.2 µm): 3.4 mA per path (tt).
 - `VREF = VDD/2` from the rppd divider `RR1`/`RR2` (10 kΩ each), decoupled by `CREF`.
 - `VB2 = VREF + V_GS(threshold density)` from the replica `MREP` (one 2.5 µm finger of the switch, source on VREF), fed 20 µA by `MPRR`.
   The switches are therefore biased at the same current density as the replica, tracking process and temperature (thesis: V_GS3 = V_TH3).
@@ -44,14 +44,14 @@ Per path (A: IF+, LO+; B: IF−, LO−):
 
 | device | W / L | ng | role |
 |---|---|---|---|
-| MPA, MPB | 300 µm | 120 | IF transconductors (3.4 mA each, tt) |
+| MPA, MPB | 450 µm / 0.2 µm | 180 | IF transconductors (3.4 mA each, tt); 300 µm / 0.13 µm until session 10, see "LO leakage under mismatch" |
 | MNA, MNB | 65 µm | 26 | LO transconductors |
 | MSA, MSB | 100 µm | 40 | self-switches |
 | MOIP/MOIM (A, B) | 32 µm / 1 µm | 4 | OTA input pairs |
 | MOLD/MOLO (A, B) | 16 µm / 1 µm | 2 | OTA mirror loads |
 | MOTA, MOTB | 4 µm / 1 µm | 1 | OTA tails, 100 µA |
 | MB0 / MB1 / MB3 | 4 / 1.25 / 0.4 µm, L 1 µm | 1 | reference mirror |
-| MPD | 2.5 µm | 1 | VBP diode |
+| MPD | 3.75 µm / 0.2 µm | 1 | VBP diode (1/120 of an IF device) |
 | MPR / MPRR | 2 / 4 µm, L 1 µm | 1 | replica feed |
 | MREP | 2.5 µm | 1 | switch replica |
 
@@ -88,6 +88,30 @@ Per path (A: IF+, LO+; B: IF−, LO−):
   The OTA's offset moves one summing node against the other, and with it the switch's threshold current: it dominated. The OTA input pair is now 32 µm / 1 µm (σ(ΔV_T) ≈ 0.7 mV): over the same 8 seeds the whole chain went from median −27.6 / worst −16.3 dBc to median −33.0 / worst −26.9 dBc.
   A 600 µm IF PMOS at the same current would halve the PMOS term too, but cost 1 dB of gain at every corner; at ss the gain has no dB to give.
 - **Simulation accuracy.** The benches use a 1 ps step. At 2.5 ps the chain's gain moved by ±0.6 dB from one IF level to the next (trapezoidal truncation errors of the large LO leaking into the RF bin), which faked a gain expansion and IM3 products; at 1 ps the gain agrees with a 0.5 ps run within 0.1 dB and is flat with level.
+
+## LO leakage under mismatch (session 10): the IF pair is the largest share
+Mismatch switched on for one device group at a time (the kit's per-instance `mm_ok`, 10 fixed seeds,
+chain at tt, IF −15 dBm; design as of the driver's cold-end feeds, IF pair still 300/0.13 µm):
+
+| mismatch only in | median | worst of 10 |
+|---|---|---|
+| all MOS (passives typical) | −29.6 dBc | −24.8 dBc |
+| IF PMOS pair MPA/MPB | −28.2 | −25.8 |
+| LO NMOS pair MNA/MNB | −38.1 | −30.7 |
+| switches MSA/MSB | −40.3 | −31.3 |
+| OTAs (input pairs, loads, tails, RO, RF) | −43.9 | −32.3 |
+| LO terminations RTA/RTB | −44.2 | −44.0 |
+| every rppd and cap_cmim (MOS typical) | −44.1 | −41.2 |
+
+The IF pair alone gives almost the whole spread. Its current mismatch does not reach the switches (each
+loop holds its summing node at VREF, so both switches see the same V_GS); it moves each path's LO NMOS
+bias by the difference, and with it that path's LO current, which the two paths no longer cancel. The IF
+devices work at 100 MHz, so they can be longer: 450/0.2 µm has the same W/L (the same current at the same
+gate bias) and 2.3 times the area (σ(ΔV_T) / 1.5). Over the same 10 seeds the LO leakage went from p95
+−24.3 / median −29.8 dBc to −29.2 / −35.6 dBc (at L = 0.195 µm; 0.2 µm is the generator's grid). It costs
+about 1.1 dB of conversion gain at tt and ss (the longer drain adds capacitance at the summing node), which the
+driver's re-resonated input (L_DRV_IN d_out 100 µm, design/driver/README.md) more than returns. A 600/0.26 µm
+pair (4 times the area) reached −30.5 dBc but cost 2.6 dB at ss, more than the table leaves.
 
 ## Measured
 See `build/check_chain.md` (`make main`) for the table over corners and mismatch; the closing numbers of the current design are in the chain's README.
