@@ -255,11 +255,12 @@ def _hash(*parts) -> str:
     return h.hexdigest()[:16]
 
 
-def out_dir_for(block: str, design_root: Path | None = None) -> Path:
+def out_dir_for(block: str, design_root: Path | None = None, variant: str = "") -> Path:
     root = Path(design_root).resolve() if design_root else DESIGN
+    tag = "-" + re.sub(r"[^A-Za-z0-9_.-]+", "_", variant) if variant else ""
     if root == DESIGN.resolve():
-        return BUILD / block
-    return BUILD / f"{block}-{_hash(str(root))[:8]}"
+        return BUILD / f"{block}{tag}"
+    return BUILD / f"{block}-{_hash(str(root))[:8]}{tag}"
 
 
 def schematic(block: str, design_root: Path | None = None, out_dir: Path | None = None) -> tuple[list[str], dict, str]:
@@ -279,27 +280,28 @@ def schematic(block: str, design_root: Path | None = None, out_dir: Path | None 
     return pins, parse_cdl(text, str(sch), spirals), text
 
 
-def extract(block: str, design_root: Path | None = None, force: bool = False) -> PexResult:
-    """Extract the block's layout into build/pex/<block>/<block>.pex.spice (cached) and check it."""
+def extract(block: str, design_root: Path | None = None, force: bool = False, variant: str = "") -> PexResult:
+    """Extract the block's layout into build/pex/<block>/<block>.pex.spice (cached) and check it.
+    `variant`: a planted-fault layout (kerf.layout's KERF_VARIANT, tests only), in build/pex/<block>-<variant>/."""
     import fcntl
 
-    out = out_dir_for(block, design_root)
+    out = out_dir_for(block, design_root, variant)
     out.mkdir(parents=True, exist_ok=True)
     with open(out / ".lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
-        return _extract(block, design_root, out, force)
+        return _extract(block, design_root, out, force, variant)
 
 
-def _extract(block: str, design_root: Path | None, out: Path, force: bool) -> PexResult:
+def _extract(block: str, design_root: Path | None, out: Path, force: bool, variant: str = "") -> PexResult:
     from kerf import layout
     from kerf.lvs import klayout_python
 
     env.setup()
     root = Path(design_root) if design_root else DESIGN
     if root.resolve() == DESIGN.resolve():
-        lb = layout.build(block)
+        lb = layout.build(block, variant=variant)
     else:                               # a planted copy of design/: its own layout build beside the extraction
-        lb = layout.build(block, out_dir=out / "layout", design_root=root)
+        lb = layout.build(block, out_dir=out / "layout", design_root=root, variant=variant)
     gds = lb.gds
     pins, devs, _ = schematic(block, design_root, out)
     magic = env.require_tool("magic")
@@ -726,13 +728,13 @@ VIEWS = ("sch", "pex", "pexfull")
 SOLVER = ".options klu"     # the extracted views' decks: KLU factors the RC meshes about 3x faster than SPARSE
 
 
-def reduced(block: str, design_root: Path | None = None) -> tuple[Path, dict]:
+def reduced(block: str, design_root: Path | None = None, variant: str = "") -> tuple[Path, dict]:
     """The block's extracted netlist reduced for simulation (cached beside it): path and counts."""
     import fcntl
 
     from kerf import pexrc
 
-    pex = extract(block, design_root)
+    pex = extract(block, design_root, variant=variant)
     out = pex.netlist.with_name(f"{block}.pex.red.spice")
     meta = out.with_suffix(".json")
     key = _hash(pex.text, (Path(__file__).parent / "pexrc.py").read_bytes())
@@ -750,7 +752,8 @@ def reduced(block: str, design_root: Path | None = None) -> tuple[Path, dict]:
     return out, stats
 
 
-def use_view(netlist: str, block: str, view: str, design_root: Path | None = None, where: str = "netlist") -> str:
+def use_view(netlist: str, block: str, view: str, design_root: Path | None = None, where: str = "netlist",
+             variant: str = "") -> str:
     """A bench netlist with its block's subcircuit from the given view: 'sch' returns it unchanged,
     'pex' (reduced) and 'pexfull' replace xschem's `.subckt <block> ... .ends` with the extracted one
     (inline, so the deck text and the run cache's hash differ between the views)."""
@@ -762,9 +765,9 @@ def use_view(netlist: str, block: str, view: str, design_root: Path | None = Non
     if not rx.search(netlist):
         raise KerfError(where, f"the bench has no '.subckt {block}' to replace with the extracted view")
     if view == "pexfull":
-        path = extract(block, design_root).netlist
+        path = extract(block, design_root, variant=variant).netlist
     else:
-        path, _ = reduced(block, design_root)
+        path, _ = reduced(block, design_root, variant)
     sub = path.read_text()
     return rx.sub(lambda _m: f"* ---- {block}: extracted view '{view}' ({path})\n" + sub, netlist, count=1)
 

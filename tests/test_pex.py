@@ -134,6 +134,38 @@ def test_short_bench_runs_on_the_extracted_view():
     print(f"s12_db tt: schematic {vs.value:.2f} dB, extracted {vx.value:.2f} dB")
 
 
+def _s21_peak_db(netlist: str, name: str) -> tuple[float, float]:
+    """Peak |S21| (dB) and its frequency (GHz) of the driver's sp_driver bench at tt."""
+    import numpy as np
+
+    from kerf import corners as C
+    from kerf.deck import build_deck
+    from kerf.measure.sparam import network_from_raw
+    from kerf.run import run_deck
+
+    eng = Engine(view="pex", progress=False)
+    rr = run_deck(build_deck(netlist, C.corner("tt"), {}, extra=eng.deck_extra(netlist)), name)
+    assert rr.ok, rr.reason
+    n = network_from_raw(rr.read(), 2, name=name)
+    s21 = 20 * np.log10(np.abs(n.s[:, 1, 0]))
+    return float(s21.max()), float(n.f[int(np.argmax(s21))] / 1e9)
+
+
+def test_extracted_driver_gain_needs_the_per_row_gate_feed():
+    """The M4/M3 gate line is fed from the X2 spine at every row (driver.tcl). The extracted driver's peak
+    S21 (sp_driver, tt) measured 10.0 dB with it and 6.3 dB with the top-only feed of session 9. Planted:
+    the layout variant nofeed_X2 (top-only feed) must lose more than 2 dB of peak gain."""
+    bench = Engine(progress=False).netlist("driver", "sp_driver")
+    good = pex.use_view(bench, "driver", "pex")
+    bad = pex.use_view(bench, "driver", "pex", variant="nofeed_X2")
+    assert good != bad
+    g, fg = _s21_peak_db(good, "test-driver-sp_driver-pex-tt")
+    b, fb = _s21_peak_db(bad, "test-driver-sp_driver-pex-nofeed_X2-tt")
+    print(f"extracted driver, peak S21 at tt: {g:.2f} dB at {fg:.1f} GHz; top-only gate feed {b:.2f} dB at {fb:.1f} GHz")
+    assert g > 8.0, g
+    assert b < g - 2.0, (g, b)
+
+
 def test_unknown_view_is_an_error():
     with pytest.raises(KerfError, match="'spice' is not a view"):
         Engine(view="spice", progress=False).netlist("driver", "sp_band")

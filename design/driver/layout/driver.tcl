@@ -42,6 +42,8 @@ source $KERF_PARAMS
 #   set:<device>:<key>=<value>   draw one device with another size than the schematic's / spirals.yaml
 #                                (MOS: w, l, ng; spiral: d, turns, w; cap: w, l)
 #   noring_<group>               leave out that group's p+ ring (S1, S2, B)
+#   nofeed_X2                    feed the M4/M3 gate line from the X2 spine at its top only (as before
+#                                session 10), without the per-row bridges
 set VARIANTS [split $KERF_VARIANT ,]
 proc variant {v} { return [expr {[lsearch -exact $::VARIANTS $v] >= 0}] }
 foreach v $VARIANTS {
@@ -49,7 +51,7 @@ foreach v $VARIANTS {
         if {![info exists DEV($dn)]} { puts stderr "driver.tcl: variant $v: no device $dn"; quit -noprompt }
         dict set DEV($dn) $key $val
         puts "KERF_VARIANT $dn $key=$val"
-    } elseif {![regexp {^noring_(S1|S2|B)$} $v]} {
+    } elseif {![regexp {^noring_(S1|S2|B)$} $v] && $v ne "nofeed_X2"} {
         puts stderr "driver.tcl: unknown variant $v"; quit -noprompt
     }
 }
@@ -483,7 +485,7 @@ R m6 $gx0 [expr {$gy1 + 2.0}] $xx0 [expr {$gy1 + 4.5}]
 # spine through a Metal2 bridge and a Metal2-TopMetal1 stack under the spine, at the row's own height
 # (the extracted view showed the single feed at the top as the largest loss of the driver: the 2 um
 # Metal2 gate line carried the 24 GHz gate current of all 110 gates over up to 60 um)
-foreach {dn nr} [list M4 $M4ROWS M3 $M3ROWS] {
+foreach {dn nr} [expr {[variant nofeed_X2] ? {} : [list M4 $M4ROWS M3 $M3ROWS]}] {
     set hy [dict get [mos_info $dn $nr] hy]
     if {![info exists yrow]} { set yrow 16.0 }
     for {set r 0} {$r < $nr} {incr r} {
