@@ -14,8 +14,8 @@ Results on this machine (Magic 8.3.629, KLayout 0.30.8):
 
 | check | result | time |
 |---|---|---|
-| layout | bounding box 753.9 × 879.3 µm = **0.663 mm²** (limit 0.8 mm², no pads) | Magic 6–10 s with the blocks cached |
-| DRC | **0 markers**, 893 rules: main deck, sg13g2_maximal, recommended, antenna (density/fill skipped) | about 100 s |
+| layout | bounding box 783.2 × 894.0 µm = **0.700 mm²** (limit 0.8 mm², no pads; 0.663 mm² before session 10: the driver's larger L_DRV_IN and the mixer's longer IF pair) | Magic 6–10 s with the blocks cached |
+| DRC | **0 markers**, 893 rules: main deck, sg13g2_maximal, recommended, antenna (density/fill skipped) | about 175–205 s |
 | LVS | **PASS**: 128 devices (123 from the blocks, 5 from the splitter), 73 nets, all 11 pins, plus the mixer's 2 tied-off dummy groups | about 27 s |
 | guard rings | every MOS group inside a closed p+ ring | 1 s |
 
@@ -43,7 +43,7 @@ The script reads these copies with `gds readonly true`, so Magic writes each blo
   - left edge: `VDD`;
   - bottom edge: `VDD`, `LOP`, `IREF`, `IFP`, `B2`, `B1`, `B0`, `VSS`, `IFN`, `LON`;
   - right edge: `VSS`, `RFOUT`, `VDD` (the driver's strips carried on, so `RFOUT` sits between its own ground and supply).
-- **Empty area**: the corner under the driver (about 470 × 420 µm) is empty. It is part of the 0.663 mm² because the driver's height is set by the RF alignment and the attenuator column sets the total height.
+- **Empty area**: the corner under the driver (about 470 × 420 µm) is empty. It is part of the 0.700 mm² because the driver's height is set by the RF alignment and the attenuator column sets the total height.
 
 ## Power and rings (lessons from the attenuator's extraction: wide metal, via arrays, no single cuts)
 - **VSS**:

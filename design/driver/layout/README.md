@@ -12,7 +12,7 @@ Results on this machine (Magic 8.3.629, KLayout 0.30.8):
 
 | check | result | time |
 |---|---|---|
-| layout | 470.5 × 447.0 µm = **0.210 mm²** (bounding box; 0.104 mm² of it is the five spirals' IND keep-outs) | Magic 1.6 s |
+| layout | 499.0 × 447.0 µm = **0.223 mm²** (bounding box; most of it the five spirals' IND keep-outs; 470.5 µm wide until L_DRV_IN grew to 100 µm in session 10) | Magic 1.6 s |
 | DRC | **0 markers**, 893 rules: main deck, sg13g2_maximal, recommended, antenna (density/fill skipped) | 27 s |
 | LVS | **PASS**: 21 devices, 12 nets, 5 pins. W/L and gate fingers per MOS, w/l per cap and rppd, and spiral geometry against `spirals.yaml` | 6 s |
 | guard rings | every MOS group is inside a closed p+ ring tied to VSS | 1 s |

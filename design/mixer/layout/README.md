@@ -12,7 +12,7 @@ Results on this machine (Magic 8.3.629, KLayout 0.30), with the schematic as of 
 
 | check | result | time |
 |---|---|---|
-| layout | 189.9 × 400.3 µm = **0.076 mm²** (bounding box; 0.032 mm² of it is the spiral's 180 µm keep-out) | Magic 3 s |
+| layout | 190.5 × 419.1 µm = **0.080 mm²** (bounding box; 0.032 mm² of it is the spiral's 180 µm keep-out; 189.9 × 400.3 µm until the IF pair became 450/0.2 µm in session 10) | Magic 3 s |
 | DRC | **0 markers**, 893 rules: main deck, sg13g2_maximal, recommended, antenna (density/fill skipped) | 26–40 s |
 | LVS | **PASS**: 46 devices, 29 nets, 8 pins; W/L and fingers per MOS, w/l per cap and rppd, the spiral against `spirals.yaml`; plus 2 tied-off dummy groups | 13 s (two deck runs) |
 | guard rings | every MOS group inside a closed p+ ring tied to VSS | 1 s |
@@ -35,7 +35,7 @@ From the kit: only the generators, `sg13_lv_nmos`, `sg13_lv_pmos`, `rppd` (in th
 - **Pins** on TopMetal2 at the edges: IFP, LOP left; IFN, LON right at the mirrored heights; VDD (rail), VSS (rail), IB left; RFO right.
 
 ## Common centroid and dummies
-Each pair is split into R rows (R even, dividing ng; R is chosen so that a unit has about 20 fingers: IF pair 6 × 20, LO pair 2 × ng/2, switches 2 × 20). Each row is `dummy | unit | gate channel | unit | dummy`. The left unit is A in even rows and B in odd rows, so A and B each have R/2 units on each side in alternating rows. Their centroids coincide with the array centre. `test_matched_pairs_are_common_centroid_with_dummies` checks this from the instance positions.
+Each pair is split into R rows (R even, dividing ng; R is chosen so that a unit has about 20 fingers: IF pair 10 × 18 (180 fingers since session 10), LO pair 2 × ng/2, switches 2 × 20). Each row is `dummy | unit | gate channel | unit | dummy`. The left unit is A in even rows and B in odd rows, so A and B each have R/2 units on each side in alternating rows. Their centroids coincide with the array centre. `test_matched_pairs_are_common_centroid_with_dummies` checks this from the instance positions.
 
 Rows abut with their generator rings shared (row pitch W/ng + 1.18 µm), and each dummy (two fingers, same W/L) shares its unit's ring side. A dummy's three columns and both gate straps are tied to its ring by a Metal2 plate. In the IF and LO arrays that plate continues into the array's VDD/VSS bus; the switch dummies sit on the substrate (VSS). So every terminal of a dummy is on one supply net.
 
@@ -63,6 +63,13 @@ A1/A2 run the same way:
 Outside the core, path B is the exact mirror of path A: caps, resistors, OTA, the IF/LO routes and the gate exits. `test_paths_are_mirror_images` XORs the two sides layer by layer. The only differences allowed are these:
 - the A1/A2 exits on their two join tracks (Metal4/Via3 in the join band);
 - TopMetal2, which carries the power straps and the one-sided VDD/VSS/IB/RFO pins.
+
+## The VDD plane's slot (session 10)
+With the IF pair at 180 fingers (10 rows) the TopMetal1 VDD plane over it became 36 µm tall and 53 µm wide,
+over the 30 µm that TopMetal1 may be wide without a slit (Slt.c.TM1). A plane taller than 28 µm is now drawn
+with a 2.8 µm slot on the axis, joined above and below by 4 µm bands. Its TopVia1 areas over the C buses
+stop 0.35 µm (was 0.1 µm) short of the plane's ends: Magic centres the cut array in an area, so with 0.1 µm
+the TopMetal1 enclosure (TV1.d, 0.42 µm) depended on the area's length and failed at 0.30 µm on the new one.
 
 ## Low-resistance routing (after the attenuator's extraction)
 - **A1/A2:**
