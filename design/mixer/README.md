@@ -113,6 +113,25 @@ about 1.1 dB of conversion gain at tt and ss (the longer drain adds capacitance 
 driver's re-resonated input (L_DRV_IN d_out 100 µm, design/driver/README.md) more than returns. A 600/0.26 µm
 pair (4 times the area) reached −30.5 dBc but cost 2.6 dB at ss, more than the table leaves.
 
+## A measured option, not taken: a larger LO termination (RT)
+`RT` (the LO pin's 100 Ω termination to the bias node) sets the LO swing at the NMOS gates: 0.67 V peak
+from the 4 dBm / 50 Ω source. With a larger RT the gate sees more of the source's EMF (the port then is
+a capacitive gate, S11 near −2 dB instead of about −6 dB; the table has no LO-match row). In the chain
+(session 10 design, engine decks, IF −40 … −8 dBm, OP1dB interpolated on that sweep):
+
+| RT | gain tt / ss / ff / 1.0 V | OP1dB tt / ss / ff / 1.0 V | supply current at ff |
+|---|---|---|---|
+| 100 Ω (as drawn) | 21.3 / 15.7 / 25.0 / 18.4 dB | 1.2 / −2.6 / −1.7 / −2.3 dBm | 43.1 mA |
+| 300 Ω | 20.1 / 15.4 / 22.2 / 17.9 dB | 1.7 / −1.5 / 3.1 / −2.0 dBm | 44.0 mA |
+| 400 Ω | 19.9 / 15.3 / 21.8 / 17.7 dB | 2.0 / −1.4 / 3.1 / −1.8 dBm | 44.2 mA |
+| 400 Ω, M2 50 µm | 18.6 / 13.6 / 20.8 / 16.5 dB | 1.6 / −2.9 / 3.8 / −2.5 dBm | 43.1 mA |
+
+More LO current (B) lifts the compression where the mixer limits it and flattens the gain (ff −3 dB: the
+dynamic range at ff would gain about 8 dB), but the LO's rectified current raises the ff supply to within
+0.8 mA of the 45 mA limit, and OP1dB still misses 2 dBm at ss and 1.0 V. Cutting stage 1's current to pay for
+it (M2 60 → 50 µm) gives the OP1dB at ss back. Not adopted: it trades a passing row's margin for failing
+rows that stay failing; it belongs with a bias that does not rise 25 % from 1.0 to 1.32 V.
+
 ## Measured
 See `build/check_chain.md` (`make main`) for the table over corners and mismatch; the closing numbers of the current design are in the chain's README.
 
