@@ -2,8 +2,9 @@
 every chain bench at tt, ss and ff, the fixed-seed LO-leakage Monte Carlo with its yield report, and the
 planted fault of issue 4 (output mirror width halved) built from the real block.
 
-What the chain does not meet yet (OP1dB, OIP3, the dynamic range, the LO-leakage 95th percentile over 40 seeds)
-is reported by `make main` as FAIL rows; no test here claims those rows pass, and none pretends they fail.
+What the chain does not meet yet (OP1dB, OIP3, the dynamic range) is reported by `make main` as FAIL rows; no
+test here claims those rows pass, and none pretends they fail. The LO leakage meets its 95th percentile over 40
+seeds since session 10 (make main); CI runs its short form (4 seeds).
 """
 
 from __future__ import annotations

@@ -62,7 +62,7 @@ tests/           pytest; tests/cases holds our own test inputs (a probe block, e
 3. `kerf check`: every figure of the table - attenuator, driver and chain - at tt, ss, ff and the supply
    sweep, 40 fixed-seed mismatch runs (attenuator rows and the chain's LO leakage) with their yield reports,
    and the area measured from the chain's layout (`build/check_chain.md`, `build/results_chain.json`).
-   About 35 minutes on 8 cores from an empty run cache (1,300 runs; the chain's transients dominate).
+   About 37 minutes on 8 cores from an empty run cache (1,303 runs; the chain's transients dominate).
 4. After `make pex` (the extracted views exist): `kerf check --view pex --corners tt,ss,ff`, the same
    table on the extracted views at tt, ss and ff with the Monte Carlo (`build/check_chain_pex.md`,
    `build/results_chain_pex.json`); about two hours more on 8 cores (one extracted transient of the chain
@@ -70,8 +70,8 @@ tests/           pytest; tests/cases holds our own test inputs (a probe block, e
    post-layout columns read "not run".
 5. The LEF views and the datasheet (`build/datasheet/`, text copy `docs/datasheet.md`): the table with
    pre- and post-layout columns, and a per-corner pre/post table with the shift of every figure.
-`make main` exits non-zero while any row fails: today OP1dB, OIP3, the dynamic range and the
-LO leakage's 95th percentile (see `docs/datasheet.md` and the closing notes).
+`make main` exits non-zero while any row fails: today OP1dB, OIP3 and the dynamic range (see
+`docs/datasheet.md`, the blocks' READMEs and the closing notes).
 
 ## Measurements
 `kerf/measure/` holds small functions with units in their names, each tested on a synthetic signal:
