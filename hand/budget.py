@@ -153,8 +153,9 @@ def analyse() -> Budget:
           f"OP1dB {op:.1f} dBm over output noise {n_out_dbm:.1f} dBm in 20 MHz; shares: mixer {100*i2_mix*(ai1*ai2)**2/i2_out:.0f} %, "
           f"driver 1 {100*i2_d1*ai2**2/i2_out:.0f} %, driver 2 {100*i2_d2/i2_out:.0f} % (gamma {GAMMA}, mixer +{MIXER_EXTRA_NOISE_DB} dB)")
     nf_att = 10 * math.log10(2) + IL_ATTEN_DB
-    b.add("dynamic_range", "atten_nf_db", nf_att, "dB", "<= 4.5 dB (allocation)", nf_att <= 4.5,
-          "the resistive 50 ohm/side termination at the mixer's gates makes half the noise (3 dB), plus the loss")
+    b.add("dynamic_range", "atten_nf_db", nf_att, "dB", "<= 3 dB (allocation)", nf_att <= 3,
+          "the resistive 50 ohm/side termination at the mixer's gates makes half the noise (3 dB), plus the loss: "
+          "the frozen 3 dB allocation (a matched passive attenuator alone: NF = loss) is not met by this termination")
 
     # ---- LO leakage at the 95th percentile (Pelgrom on the LO transconductor pair, kit A_VT)
     sig_vth = AVT_NMOS_VUM / math.sqrt(W_LO_UM * L_LO_UM)

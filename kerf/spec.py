@@ -34,6 +34,14 @@ from kerf.errors import KerfError
 
 SPEC = Path(__file__).resolve().parent.parent / "design" / "chain" / "spec.yaml"
 MC_STATS = ("worst", "p95", "p5", "mean")
+# the statistic must judge the side the limit is on: the 95th percentile of a figure that must stay under
+# a maximum, the 5th of one that must stay over a minimum; the worst seed judges either side; a mean says
+# nothing of the yield and judges none
+STAT_FITS = {"worst": ("min", "max", "both"), "p95": ("max",), "p5": ("min",), "mean": ()}
+
+
+def limit_side(lim: "Limit") -> str:
+    return "both" if lim.min is not None and lim.max is not None else "min" if lim.min is not None else "max"
 
 
 @dataclass(frozen=True)
@@ -96,6 +104,15 @@ class Figure:
     @property
     def revised(self) -> bool:
         return self.limit != self.brief
+
+    def frozen(self) -> dict:
+        """What the freeze covers (tests/cases/frozen_spec.yaml): limits, unit, bench, conditions, sweep,
+        corners, Monte Carlo runs and statistic."""
+        return {"unit": self.unit, "min": self.limit.min, "max": self.limit.max,
+                "brief_min": self.brief.min, "brief_max": self.brief.max,
+                "block": self.block, "bench": self.bench, "measure": self.measure,
+                "conditions": dict(self.conditions), "sweep": dict(self.sweep), "corners": list(self.corners),
+                "mc_runs": self.mc_runs, "mc_stat": self.mc_stat if self.mc_runs else None}
 
 
 @dataclass(frozen=True)
@@ -206,12 +223,22 @@ def load(path: Path | str = SPEC) -> Spec:
                 raise KerfError(f"{fw}.mc", "must be a mapping with an integer 'runs'")
             if set(mc) - {"runs", "stat", "sensitivity"}:
                 raise KerfError(f"{fw}.mc", f"unknown key(s) {sorted(set(mc) - {'runs', 'stat', 'sensitivity'})}")
+            if mc and mc["runs"] < 1:
+                raise KerfError(f"{fw}.mc.runs", f"{mc['runs']} is not a positive number of runs")
             stat = mc.get("stat", "worst")
             if stat not in MC_STATS:
                 raise KerfError(f"{fw}.mc.stat", f"'{stat}' is not one of {MC_STATS}")
+            if mc and limit_side(limit) not in STAT_FITS[stat]:
+                raise KerfError(f"{fw}.mc.stat", f"'{stat}' does not judge a limit {limit.text(str(f['unit']))} "
+                                                 f"(a max limit takes p95 or worst, a min limit p5 or worst)")
             for k in ("conditions", "sweep", "short"):
                 if not isinstance(f.get(k, {}), dict):
                     raise KerfError(f"{fw}.{k}", "must be a mapping")
+            smc = (f.get("short") or {}).get("mc") or {}
+            if smc and (not isinstance(smc, dict) or smc.get("stat", stat) not in MC_STATS
+                        or limit_side(limit) not in STAT_FITS[smc.get("stat", stat)]):
+                raise KerfError(f"{fw}.short.mc.stat", f"'{smc.get('stat') if isinstance(smc, dict) else smc}' "
+                                                       f"does not judge a limit {limit.text(str(f['unit']))}")
             for k, v in f.get("sweep", {}).items():
                 if not isinstance(v, list) or not v:
                     raise KerfError(f"{fw}.sweep.{k}", "must be a non-empty list")
