@@ -23,8 +23,13 @@ def pdk_root() -> Path:
     if not root:
         raise KerfError("environment PDK_ROOT", "is not set; it must name the folder that holds ihp-sg13g2")
     kit = Path(root) / PDK_NAME
+    if not Path(root).is_dir():
+        raise KerfError("environment PDK_ROOT", f"PDK_ROOT={root} is not a folder; it must name the folder that holds {PDK_NAME}")
     if not (kit / "libs.tech" / "ngspice" / ".spiceinit").is_file():
-        raise KerfError("environment PDK_ROOT", f"{root} holds no {PDK_NAME} kit ({kit}/libs.tech/ngspice/.spiceinit missing)")
+        held = sorted(p.name for p in Path(root).iterdir() if p.is_dir())
+        what = f"it holds {', '.join(held[:8])}{' ...' if len(held) > 8 else ''}" if held else "it holds no kit folder"
+        raise KerfError("environment PDK_ROOT",
+                        f"PDK_ROOT={root} holds no {PDK_NAME} kit ({kit}/libs.tech/ngspice/.spiceinit missing; {what})")
     return Path(root)
 
 

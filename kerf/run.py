@@ -4,14 +4,21 @@ A run is a complete deck text (netlist + model sections + conditions + control b
 Its folder is runs/<name>-<hash12>/; a run whose folder holds `done` is not run again,
 so an interrupted job resumes. A run that dies, does not converge, times out or writes
 no data is a failed RunResult carrying the reason from the ngspice log.
+
+One run folder belongs to one worker at a time: run_deck holds an exclusive flock on
+runs/<name>-<hash12>.lock (beside the folder, never deleted) while it checks, (re)creates and
+runs the folder. A second process or thread asking for the same deck waits on the lock and then
+finds `done` (a cached result); only the lock holder may delete a folder left without `done`.
 """
 
 from __future__ import annotations
 
+import fcntl
 import hashlib
 import os
 import re
 import shutil
+import signal
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -89,20 +96,39 @@ def deck_key(deck: str) -> str:
     return hashlib.sha256(deck.encode()).hexdigest()[:12]
 
 
+_PATH_RE = re.compile(r"\S*/\S*")
+
+
 def _reason_from_log(log: str) -> str:
     for line in log.splitlines():
-        if _FATAL_RE.search(line) and not _BENIGN_RE.search(line):
+        # paths are masked before matching: a run folder or bench under a path that happens to hold
+        # 'killed', 'fatal' or 'error ' (ngspice echoes both) is no failure
+        bare = _PATH_RE.sub("<path>", line)
+        if _FATAL_RE.search(bare) and not _BENIGN_RE.search(bare):
             return line.strip()[:200]
     return ""
 
 
 def run_deck(deck: str, name: str, timeout: float = 900.0, runs_dir: Path | None = None, force: bool = False) -> RunResult:
-    """Run one deck; returns the cached result if the same deck already finished."""
-    from spicelib.simulators.ngspice_simulator import NGspiceSimulator
+    """Run one deck; returns the cached result if the same deck already finished.
 
+    The run folder is locked (runs/<name>-<key>.lock, fcntl.flock) while it is checked, (re)created
+    and run, so two workers never share or delete one folder: the second waits and gets the cached
+    result. `timeout` (s) is a safety guard against a hung ngspice, not a way to fail a run.
+    """
     env.setup()
     key = deck_key(deck)
-    d = (runs_dir or env.RUNS) / f"{name}-{key}"
+    root = Path(runs_dir or env.RUNS)
+    root.mkdir(parents=True, exist_ok=True)
+    with open(root / f"{name}-{key}.lock", "a") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)  # released when the file closes, or by the kernel if we die
+        return _run_locked(deck, name, key, root / f"{name}-{key}", timeout, force)
+
+
+def _run_locked(deck: str, name: str, key: str, d: Path, timeout: float, force: bool) -> RunResult:
+    """run_deck's work, done only by the holder of the folder's lock."""
+    from spicelib.simulators.ngspice_simulator import NGspiceSimulator
+
     done = d / "done"
     if done.exists() and not force:
         status = done.read_text().split("\n", 1)
@@ -126,6 +152,12 @@ def run_deck(deck: str, name: str, timeout: float = 900.0, runs_dir: Path | None
     for f in ("deck.log", "stdout.log"):
         if (d / f).exists():
             log += (d / f).read_text(errors="replace")
+    if not reason and isinstance(rc, int) and rc < 0:  # subprocess: -N = ended by signal N
+        try:
+            sig = f"{signal.Signals(-rc).name} (signal {-rc})"
+        except ValueError:
+            sig = f"signal {-rc}"
+        reason = f"ngspice was killed by {sig}"
     if not reason:
         reason = _reason_from_log(log)
     if not reason and rc != 0:
@@ -147,8 +179,9 @@ def run_deck(deck: str, name: str, timeout: float = 900.0, runs_dir: Path | None
 
 
 def run_many(decks: list[tuple[str, str]], jobs: int | None = None, progress: str | None = None,
-             timeout: float = 900.0) -> list[RunResult]:
+             timeout: float = 900.0, runs_dir: Path | None = None) -> list[RunResult]:
     """Run (name, deck) pairs in parallel over the machine's cores; order of results = order of decks.
+    Run folders go to `runs_dir` (default env.RUNS).
 
     ngspice is a separate process, so threads are enough to keep every core busy.
     Progress goes to stderr as 'label: k/n done (f failed)'.
@@ -163,7 +196,8 @@ def run_many(decks: list[tuple[str, str]], jobs: int | None = None, progress: st
     nfail = 0
     t0 = time.time()
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futs = {pool.submit(run_deck, decks[idx[0]][1], decks[idx[0]][0], timeout): idx for idx in unique.values()}
+        futs = {pool.submit(run_deck, decks[idx[0]][1], decks[idx[0]][0], timeout, runs_dir): idx
+                for idx in unique.values()}
         for k, fut in enumerate(as_completed(futs), 1):
             rr = fut.result()
             for i in futs[fut]:

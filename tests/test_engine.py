@@ -72,16 +72,38 @@ def test_nonconvergence_fails_its_figure_and_others_finish(engine):
     assert "failed" in bad.reason and ("timestep too small" in bad.reason or "solution failed" in bad.reason)
 
 
-def test_killed_run_is_reported_failed(tmp_path):
-    e = Engine(design_root=DESIGN, progress=False, timeout_s=2, netlist_dir=tmp_path)
-    fig = replace(PROBE.figure("probe_id_ma"), bench="tran_long", corners=("tt",), mc_runs=0, name="long")
-    ok = replace(PROBE.figure("probe_id_ma"), corners=("ss",), mc_runs=0)
-    long_r, ok_r = e.evaluate([fig, ok])
-    assert not long_r.passed and "did not finish" in long_r.reason
-    assert ok_r.passed  # the other run finished and is kept
-    # the failure is remembered, not silently turned into a pass on the next call
-    [again] = e.evaluate([fig])
-    assert not again.passed
+def test_killed_run_is_reported_failed(engine, tmp_path):
+    """ngspice killed by a signal, deterministically: the deck's own control block sends SIGKILL to its
+    ngspice (`shell kill -9 ${PPID}`; ngspice 45 expands `$PPID` itself but passes `${PPID}` to the
+    shell) right after it wrote out.raw. No timing: run_deck's timeout stays a safety guard only."""
+    from kerf.engine import FigureResult, Point
+    from kerf.run import run_many
+
+    netlist = engine.netlist("probe", "op_id")
+    good = build_deck(netlist, corners.CORNERS["ss"], {"vgate": 0.8})
+    tt = build_deck(netlist, corners.CORNERS["tt"], {"vgate": 0.8})
+    assert tt.count("write out.raw\nquit\n.endc") == 1
+    killed = tt.replace("write out.raw\nquit\n.endc", "write out.raw\nshell kill -9 ${PPID}\necho survived\nquit\n.endc")
+    batch = [("killed", killed), ("good", good)]
+
+    k1, g1 = run_many(batch, jobs=2, runs_dir=tmp_path)
+    assert not k1.ok and not k1.cached
+    assert "killed by SIGKILL" in k1.reason
+    assert k1.raw.is_file()  # it had written its data: the signal alone fails it
+    assert "survived" not in k1.log.read_text() + (k1.dir / "stdout.log").read_text()
+    assert g1.ok and not g1.cached and g1.raw.is_file()  # the other run of the batch finished and is kept
+    # the figure built on the killed run fails with the reason; the one on the good run is measured
+    fig = replace(PROBE.figure("probe_id_ma"), corners=("tt",), mc_runs=0)
+    v = engine._measure(fig, [Point({}, k1, corners.CORNERS["tt"])])
+    fr = FigureResult(fig, corners={"tt": v})
+    assert not fr.passed and fr.worst is None and "killed by SIGKILL" in fr.reason
+    assert engine._measure(fig, [Point({}, g1, corners.CORNERS["ss"])]).ok
+
+    # a second call remembers the failure (cached, still failed, same reason), not turned into a pass
+    k2, g2 = run_many(batch, jobs=2, runs_dir=tmp_path)
+    assert k2.cached and not k2.ok and k2.reason == k1.reason and k2.dir == k1.dir
+    assert g2.cached and g2.ok and g2.dir == g1.dir
+    assert sorted(p.name for p in tmp_path.iterdir() if p.is_dir()) == sorted([k1.dir.name, g1.dir.name])
 
 
 def test_missing_symbol_is_named(tmp_path):
@@ -146,3 +168,111 @@ def test_a_figure_that_uses_another_gets_its_value_per_corner(engine):
     bad_spec = replace(PROBE, rows=(replace(PROBE.rows[0], figures=(broken,)),))
     [r2] = engine.evaluate([replace(dep, corners=("tt",))], spec=bad_spec)
     assert not r2.passed and "needs probe_id_ma" in r2.reason
+
+
+# ---------------------------------------------------------------- one run folder, one worker (kerf.run.run_deck)
+
+_CHILD = r"""
+import json, sys
+from pathlib import Path
+from kerf.run import run_deck
+print("ready", flush=True)
+r = run_deck(Path(sys.argv[1]).read_text(), "divider", runs_dir=Path(sys.argv[2]))
+print(json.dumps({"ok": r.ok, "cached": r.cached, "reason": r.reason, "dir": str(r.dir)}), flush=True)
+"""
+
+
+def _divider_deck(tally: Path) -> str:
+    """A resistor divider at .op (no kit device): every ngspice that runs it leaves one file ran-<pid>
+    in `tally` (`${PPID}` reaches the shell unexpanded by ngspice 45), so runs are counted, not timed."""
+    return "\n".join(["* kerf lock test: resistor divider", "V1 a 0 1.2", "R1 a b 1k", "R2 b 0 3k", ".op",
+                      ".control", "run", "write out.raw", f"shell touch {tally}/ran-${{PPID}}", "quit", ".endc",
+                      ".end", ""])
+
+
+def _one_complete_run(runs: Path, tally: Path, d: Path):
+    from spicelib import RawRead
+
+    assert len(list(tally.glob("ran-*"))) == 1                      # exactly one ngspice ran the deck
+    assert sorted(p.name for p in runs.iterdir()) == sorted([d.name, d.name + ".lock"])
+    assert (d / "done").read_text() == "ok\n\n"
+    assert sorted(p.name for p in d.iterdir()) == [".spiceinit", "deck.cir", "deck.log", "done", "out.raw", "stdout.log"]
+    raw = RawRead(str(d / "out.raw"), verbose=False)
+    assert raw.nPoints == 1 and float(raw.get_trace("v(b)").get_wave()[0]) == pytest.approx(0.9)
+
+
+def test_two_processes_share_one_run_folder_safely(tmp_path):
+    """Two processes ask for the same deck at once: one runs it, the other waits on the folder's lock
+    and gets the cached result; the folder holds one complete run. The test holds the lock until both
+    children are about to ask, so they contend for it (the outcome is the same in any interleaving)."""
+    import fcntl
+    import json
+
+    from kerf.run import deck_key
+
+    runs, tally = tmp_path / "runs", tmp_path / "tally"
+    runs.mkdir()
+    tally.mkdir()
+    deck = _divider_deck(tally)
+    (tmp_path / "deck.cir").write_text(deck)
+    d = runs / f"divider-{deck_key(deck)}"
+    with open(runs / f"{d.name}.lock", "a") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        procs = [subprocess.Popen([sys.executable, "-c", _CHILD, str(tmp_path / "deck.cir"), str(runs)],
+                                  stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True) for _ in range(2)]
+        for p in procs:
+            assert p.stdout.readline().strip() == "ready"
+        assert not d.exists()                                       # nobody got past the held lock
+    outs = []
+    for p in procs:
+        out, err = p.communicate(timeout=300)
+        assert p.returncode == 0, err
+        outs.append(json.loads(out.strip().splitlines()[-1]))
+    assert all(o["ok"] and o["reason"] == "" for o in outs), outs
+    assert sorted(o["cached"] for o in outs) == [False, True]      # exactly one ran it
+    assert {o["dir"] for o in outs} == {str(d)}
+    _one_complete_run(runs, tally, d)
+
+
+def test_two_threads_share_one_run_folder_safely(tmp_path):
+    import fcntl
+    import threading
+
+    from kerf.run import deck_key, run_deck
+
+    runs, tally = tmp_path / "runs", tmp_path / "tally"
+    runs.mkdir()
+    tally.mkdir()
+    deck = _divider_deck(tally)
+    d = runs / f"divider-{deck_key(deck)}"
+    results = []
+    with open(runs / f"{d.name}.lock", "a") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        threads = [threading.Thread(target=lambda: results.append(run_deck(deck, "divider", runs_dir=runs)))
+                   for _ in range(2)]
+        for t in threads:
+            t.start()
+    for t in threads:
+        t.join()
+    assert len(results) == 2 and all(r.ok for r in results)
+    assert sorted(r.cached for r in results) == [False, True]
+    _one_complete_run(runs, tally, d)
+
+
+def test_a_folder_left_without_done_is_rerun_by_the_lock_holder(tmp_path):
+    """A worker that died mid-run leaves a folder without `done`: the next lock holder replaces it."""
+    from kerf.run import deck_key, run_deck
+
+    runs, tally = tmp_path / "runs", tmp_path / "tally"
+    runs.mkdir()
+    tally.mkdir()
+    deck = _divider_deck(tally)
+    d = runs / f"divider-{deck_key(deck)}"
+    d.mkdir()
+    (d / "deck.cir").write_text("* half written")
+    (d / "out.raw").write_text("stale")
+    r = run_deck(deck, "divider", runs_dir=runs)
+    assert r.ok and not r.cached and r.dir == d
+    _one_complete_run(runs, tally, d)
+    again = run_deck(deck, "divider", runs_dir=runs)
+    assert again.ok and again.cached and len(list(tally.glob("ran-*"))) == 1

@@ -6,7 +6,6 @@ without a pin, a LEF with a pin renamed, a size changed, no obstruction) must fa
 from __future__ import annotations
 
 import re
-import time
 
 import pytest
 
@@ -65,19 +64,32 @@ def test_planted_symbol_with_pins_swapped_fails(tmp_path):
 def lefs(tmp_path_factory):
     """One LEF per layout block, written once for the module. The layouts come from kerf.layout.build,
     which reuses build/layout/<block>/ when its key matches: a few seconds when built (`make layout`),
-    but about 1-2 minutes for the chain from scratch (it builds its three blocks first), then cached."""
+    but about 1-2 minutes for the chain from scratch (it builds its three blocks first), then cached.
+    Besides the view, each entry records how many layout builds write_lef started itself (none: it is
+    given the built GDS) and whether asking for the same layout again reuses the cached build."""
+    import kerf.layout
+
     out = {}
     for b in LAYOUT_BLOCKS:
         lb = build(b)
-        t0 = time.time()
-        v = views.write_lef(b, out_dir=tmp_path_factory.mktemp(f"lef_{b}"), gds=lb.gds, bbox_um=lb.bbox_um)
-        out[b] = (v, views.read_lef(v.lef), time.time() - t0)
+        calls = []
+
+        def counting_build(*a, **k):
+            calls.append((a, k))
+            return build(*a, **k)
+
+        with pytest.MonkeyPatch.context() as mp:
+            mp.setattr(kerf.layout, "build", counting_build)
+            v = views.write_lef(b, out_dir=tmp_path_factory.mktemp(f"lef_{b}"), gds=lb.gds, bbox_um=lb.bbox_um)
+        again = build(b)
+        out[b] = (v, views.read_lef(v.lef), {"builds_in_write_lef": len(calls), "rebuild_cached": again.cached,
+                                             "same_gds": again.gds == lb.gds == v.gds})
     return out
 
 
 @pytest.mark.parametrize("block", LAYOUT_BLOCKS)
 def test_lef_is_the_block(lefs, block):
-    v, lef, dt = lefs[block]
+    v, lef, how = lefs[block]
     pins = views.symbol_pins(_sym(block))
     assert lef.macro == block
     assert set(lef.pins) == {p.name for p in pins}
@@ -88,7 +100,8 @@ def test_lef_is_the_block(lefs, block):
         assert p.ports, f"pin {p.name} has no shape"
         assert all(re.match(r"^(Metal\d|TopMetal\d)$", layer) for layer in p.layers), p.layers
     assert views.check_lef(lef, block, pins, v.bbox_um) == []
-    assert dt < 60
+    # written from the layout already built (no build of its own), and that layout is the cached one
+    assert how == {"builds_in_write_lef": 0, "rebuild_cached": True, "same_gds": True}
 
 
 def test_views_writes_every_layout_block():
