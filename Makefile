@@ -16,24 +16,33 @@ LAYOUT_BLOCKS := attenuator driver mixer chain
 BLK = $(if $(BLOCK),--block $(BLOCK))
 EACH = for b in $(or $(BLOCK),$(LAYOUT_BLOCKS)); do
 
-.PHONY: main test setup check-pdk hand spec netlist sim corners mc check short layout png drc lvs datasheet pex clean
+.PHONY: main test unmet setup check-pdk hand spec netlist sim corners mc check short layout png drc lvs datasheet pex clean
 
-main: setup hand spec   ## the whole table (attenuator, driver, chain over corners, supply and mismatch); after make pex also on the extracted views (tt/ss/ff, Monte Carlo); then the datasheet
+main: setup hand spec   ## the whole table (attenuator, driver, chain over corners, supply and mismatch); after make pex also on the extracted views (tt/ss/ff, Monte Carlo); then the datasheet and the list of what is not met
 	$(KERF) check; s=$$?; \
 	if ls build/pex/*/*.pex.spice >/dev/null 2>&1; then $(KERF) check --view pex --corners tt,ss,ff || s=1; \
 	else echo "make main: no extracted views (make pex): the datasheet's post-layout columns stay 'not run'"; fi; \
-	$(PY) -m kerf.views && $(PY) -m kerf.datasheet --copy docs/datasheet.md || s=2; exit $$s
+	$(PY) -m kerf.views && $(PY) -m kerf.datasheet --copy docs/datasheet.md || s=2; \
+	$(PY) -m kerf.unmet --keep $$(ls build/results_chain.json build/results_chain_pex.json 2>/dev/null) || s=2; exit $$s
 
+# the tests; the CI short form's results land in build/results_*_short.json for the list of what is not met
 test: setup
 	$(PY) -m pytest -q
 
+unmet: setup           ## the one list of what is not met: figures per corner, statistic and view, and every item of the brief not built (design/brief.yaml)
+	@$(PY) -m kerf.unmet
+
 setup: check-pdk $(VENV)/.installed
 
+# one line on stdout per problem, exit 2: the kit under PDK_ROOT, the tools on PATH, and PYTHON_EXE (the Python
+# that runs the kit's KLayout DRC/LVS scripts: it must import klayout and docopt)
 check-pdk:
 	@test -f "$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit" || \
-	  { echo "make: error: PDK_ROOT=$(PDK_ROOT) holds no ihp-sg13g2 kit (libs.tech/ngspice/.spiceinit missing)"; exit 2; }
-	@for t in ngspice xschem magic klayout; do command -v $$t >/dev/null || { echo "make: error: $$t is not on PATH"; exit 2; }; done
-	@test -x "$(PYTHON_EXE)" || { echo "make: error: PYTHON_EXE (the kit's Python with klayout) is not set or not executable"; exit 2; }
+	  { echo "make: error: PDK_ROOT=$(PDK_ROOT) holds no ihp-sg13g2 kit ($(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit missing)"; exit 2; }
+	@for t in ngspice xschem magic klayout openvaf; do command -v $$t >/dev/null || { echo "make: error: $$t is not on PATH"; exit 2; }; done
+	@test -x "$(PYTHON_EXE)" || { echo "make: error: PYTHON_EXE=$(PYTHON_EXE) (the kit's Python with klayout) is not set or not executable"; exit 2; }
+	@for m in klayout.db docopt; do "$(PYTHON_EXE)" -c "import $$m" >/dev/null 2>&1 || \
+	  { echo "make: error: PYTHON_EXE=$(PYTHON_EXE) cannot import $$m (the kit's Python needs it: $(PDK_ROOT)/ihp-sg13g2/requirements.txt)"; exit 2; }; done
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)

@@ -63,6 +63,8 @@ def cmd_check(a) -> int:
         return 0 if ok else 1
     mc_mode = "none" if a.no_mc else "only" if a.mc_only else "all"
     figs = _figures(spec, a.block, a.figure, corners, mc_mode)
+    from kerf.results import inputs_hash
+    inputs = inputs_hash(a.view)               # what the figures are computed from, taken before any run
     t0 = time.time()
     eng = Engine(short=a.short, jobs=a.jobs, view=a.view)
     res = eng.evaluate(figs)
@@ -88,7 +90,7 @@ def cmd_check(a) -> int:
     view = getattr(a, "view", None)
     write_results(res, BUILD / results_name(a.block, a.short, view), spec=spec, block=a.block, short=a.short,
                   view=view, engine=eng, seconds=dt,
-                  selection={"figure": a.figure, "corners": corners, "mc": mc_mode})
+                  selection={"figure": a.figure, "corners": corners, "mc": mc_mode}, inputs=inputs)
     return 0 if all(r.passed for r in res) else 1
 
 

@@ -45,6 +45,30 @@ from kerf import env
 
 SCHEMA = "kerf-results/1"
 
+# What the values of a results file depend on besides each figure's own definition (bench, measure,
+# conditions, sweep, corners, Monte Carlo: stored per figure and compared with the table by kerf.unmet):
+# a file whose `inputs` hash differs from today's was run on another design (or other corners, decks or
+# measures) and is stale. The limits are not among them: a value is judged against today's limit. The
+# extracted view also depends on the layout scripts and the extraction code.
+INPUTS = {
+    "schematic": ["design/**/*.sch", "design/**/*.sym", "design/spirals.yaml",
+                  "kerf/corners.py", "kerf/deck.py", "kerf/figures.py", "kerf/measure/*.py", "hand/spiral.py"],
+    "pex": ["design/**/*.tcl", "kerf/layout.py", "kerf/pex.py", "kerf/pexrc.py"],
+}
+
+
+def inputs_hash(view: str = "schematic", root: Path | None = None) -> str:
+    """sha256 (16 hex) over the files a view's figures depend on (INPUTS; the extracted view: both lists)."""
+    import hashlib
+
+    root = Path(root or env.REPO)
+    pats = INPUTS["schematic"] + ([] if norm_view(view) == "schematic" else INPUTS["pex"])
+    files = sorted({p for pat in pats for p in root.glob(pat) if p.is_file()})
+    h = hashlib.sha256()
+    for f in files:
+        h.update(str(f.relative_to(root)).encode() + b"\0" + f.read_bytes() + b"\0")
+    return h.hexdigest()[:16]
+
 
 def _num(v):
     if v is None:
@@ -301,7 +325,8 @@ def refresh_details(path: Path, spec=None, engine=None) -> list[str]:
 # ---------------------------------------------------------------- the file
 
 def results_dict(results, spec=None, block: str | None = None, short: bool = False, view: str = "schematic",
-                 engine=None, seconds: float | None = None, selection: dict | None = None) -> dict:
+                 engine=None, seconds: float | None = None, selection: dict | None = None,
+                 inputs: str | None = None) -> dict:
     titles = {r.row: r.title for r in spec.rows} if spec is not None else {}
     figs = []
     for fr in results:
@@ -314,7 +339,7 @@ def results_dict(results, spec=None, block: str | None = None, short: bool = Fal
     if sp is not None:
         sp = str(sp.relative_to(env.REPO)) if Path(sp).is_relative_to(env.REPO) else str(sp)
     return {"schema": SCHEMA, "block": block or "chain", "view": norm_view(view), "short": bool(short), "spec": sp,
-            "created": time.strftime("%Y-%m-%dT%H:%M:%SZ", time.gmtime()),
+            "created": time.strftime("%Y-%m-%dT%H:%M:%SZ", time.gmtime()), "inputs": inputs or inputs_hash(view),
             "seconds": _num(seconds), "selection": selection or {}, "figures": figs}
 
 

@@ -1,10 +1,10 @@
 """The 24 GHz chain pre-layout through the engine, in its CI short form (design/chain/spec.yaml `short:`):
-every chain bench at tt, ss and ff, the fixed-seed LO-leakage Monte Carlo with its yield report, and the
-planted fault of issue 4 (output mirror width halved) built from the real block.
+every chain bench at tt, ss and ff with a measured value at every corner, the fixed-seed LO-leakage Monte
+Carlo with its yield report, and the planted fault of issue 4 (output mirror width halved) built from the
+real block.
 
-What the chain does not meet yet (OP1dB, OIP3, the dynamic range) is reported by `make main` as FAIL rows; no
-test here claims those rows pass, and none pretends they fail. The LO leakage meets its 95th percentile over 40
-seeds since session 10 (make main); CI runs its short form (4 seeds).
+No test here judges a row against its limit: the short form's results go to build/results_chain_short.json,
+and whether each row is met is the list of what is not met (`make unmet`, printed at the end of CI).
 """
 
 from __future__ import annotations
@@ -14,35 +14,43 @@ from dataclasses import replace
 
 import pytest
 
-from kerf import spec
+from kerf import env, spec
 from kerf.engine import Engine
 from kerf.montecarlo import yield_of, yield_report_md
 from kerf.plant import copy_design, set_attr
+from kerf.results import load, results_name, write_results
 
 SPEC = spec.load()
 CHAIN = [f for f in SPEC.figures if f.block == "chain" and f.bench != "layout"]
-MEETS = ("idd_total_ma", "conv_gain_db", "s11_if_db", "s22_db", "lo_leak_dbc")  # rows the design meets (short form: LO leakage p95 of 4 seeds)
 
 
 @pytest.fixture(scope="module")
 def short():
-    return {r.figure.name: r for r in Engine(progress=False, short=True).evaluate(CHAIN)}
+    eng = Engine(progress=False, short=True)
+    res = eng.evaluate(CHAIN)
+    # the CI short form just run, for the list of what is not met
+    write_results(res, env.REPO / "build" / results_name("chain", short=True), spec=SPEC, block="chain", short=True,
+                  engine=eng, selection={"figure": None, "corners": None, "mc": "all", "by": "tests/test_chain.py"})
+    return {r.figure.name: r for r in res}
 
 
-def test_every_chain_bench_runs_at_tt_ss_ff(short):
+def test_every_chain_bench_gives_a_value_at_tt_ss_ff(short):
+    assert set(short) == {f.name for f in CHAIN}
     for name, r in short.items():
         assert not r.error, f"{name}: {r.error}"
         assert set(r.corners) == {"tt", "ss", "ff"}, name
         for c, v in r.corners.items():
-            # a run that died is never a figure; a measurement may refuse (e.g. IM3 slopes) with its reason
-            assert v.ok or not v.reason.startswith("run "), f"{name} at {c}: {v.reason}"
-            assert v.ok or v.reason, f"{name} at {c}: failed without a reason"
+            assert v.ok, f"{name} at {c}: no value: {v.reason}"
 
 
-def test_rows_the_design_meets(short):
-    for name in MEETS:
-        r = short[name]
-        assert r.passed, f"{name}: worst {r.worst} against {r.figure.limit}: {r.reason}"
+def test_short_form_results_are_written_for_the_list(short):
+    d = load(env.REPO / "build" / results_name("chain", short=True))
+    assert d["short"] and {f["name"] for f in d["figures"]} == set(short)
+    for f in d["figures"]:
+        r = short[f["name"]]
+        assert f["passed"] == r.passed
+        for c, v in r.corners.items():
+            assert f["corners"][c]["value"] == pytest.approx(v.value)
 
 
 def test_chain_physics(short):
@@ -54,11 +62,15 @@ def test_chain_physics(short):
     # the two paths sum so that the LO fundamental cancels: nominally far below the wanted tone
     for c, v in short["lo_leak_dbc"].corners.items():
         assert v.value < -30, (c, v.value)
-    # compression: the output 1 dB point lies above the output at the lowest short-sweep input (-30 dBm)
     for c in ("tt", "ss", "ff"):
-        op = short["op1db_dbm"].corners[c]
-        if op.ok:
-            assert op.value > -30 + g[c] - 1
+        op, oip3 = short["op1db_dbm"].corners[c].value, short["oip3_dbm"].corners[c].value
+        # compression: the output 1 dB point lies above the output at the lowest short-sweep input (-30 dBm)
+        assert op > -30 + g[c] - 1, (c, op)
+        # a weakly nonlinear stage intercepts 5-15 dB above its 1 dB point (9.6 dB for a pure cubic)
+        assert 3 < oip3 - op < 18, (c, oip3, op)
+        # the dynamic range is the OP1dB over a noise floor far below it, never above the OP1dB + 174 dBm/Hz
+        dr = short["dr_20mhz_db"].corners[c].value
+        assert 30 < dr < op + 174 - 73, (c, dr)
 
 
 def test_lo_leakage_monte_carlo_and_yield(short):
@@ -70,7 +82,8 @@ def test_lo_leakage_monte_carlo_and_yield(short):
     st = r.mc_stat
     assert st.ok and st.value >= sorted(vals)[len(vals) // 2]   # p95 is at least the median
     y = yield_of(r)
-    assert y.n == len(vals) and 0 <= y.lo <= y.fraction <= y.hi <= 1
+    assert y.n == len(vals) and y.passed == sum(v <= r.figure.limit.max for v in vals)
+    assert 0 <= y.lo <= y.fraction <= y.hi <= 1
     text = yield_report_md(r)
     assert "lo_leak_dbc" in text and "Clopper" in text
 
@@ -86,4 +99,5 @@ def test_planted_fault_output_mirror_halved(tmp_path, short):
     good = short["op1db_dbm"].corners["tt"]
     assert good.ok and bad.corners["tt"].ok, bad.reason
     assert bad.corners["tt"].value < good.value - 2, (bad.corners["tt"].value, good.value)
-    assert not bad.passed
+    # the fault's verdict is the unchanged chain's made worse: its margin falls by the same 2 dB
+    assert bad.margin < short["op1db_dbm"].figure.limit.margin(good.value) - 2
