@@ -773,6 +773,33 @@ def use_view(netlist: str, block: str, view: str, design_root: Path | None = Non
 
 
 # ---------------------------------------------------------------- pre- vs post-layout report
+def view_table(res_sch: list, res_pex: list) -> tuple[list[str], list[str], bool]:
+    """The pre- vs post-layout rows of compare_views from the two views' FigureResults (same figures, same
+    order): per corner and Monte Carlo statistic the values, their difference and each one against the
+    frozen limit; per figure both verdicts. ok: every figure passes on the extracted view."""
+    rows = ["| figure | corner | limit | schematic | extracted | difference | schematic | extracted |",
+            "|---|---|---|---|---|---|---|---|"]
+    ok = True
+    fmt = lambda v, why: f"{v:.3f}" if v is not None else f"FAILED: {' '.join(str(why).split())[:120]}"
+    verdicts = []
+    for rs, rx in zip(res_sch, res_pex):
+        f = rs.figure
+        cells = [(c, rs.corners.get(c), rx.corners.get(c)) for c in f.corners]
+        if f.mc_runs:
+            cells.append((f"MC {f.mc_stat} ({f.mc_runs} seeds)", rs.mc_stat, rx.mc_stat))
+        for c, vs, vx in cells:
+            a = vs.value if vs is not None and vs.ok else None
+            b = vx.value if vx is not None and vx.ok else None
+            pa, pb = f.limit.passes(a), f.limit.passes(b)
+            diff = f"{b - a:+.3f}" if a is not None and b is not None else "-"
+            rows.append(f"| {f.name} | {c} | {f.limit.text(f.unit)} | {fmt(a, vs.reason if vs else rs.reason)} | "
+                        f"{fmt(b, vx.reason if vx else rx.reason)} | {diff} | {'pass' if pa else 'FAIL'} | {'pass' if pb else 'FAIL'} |")
+        ok &= rx.passed
+        verdicts.append(f"| {f.name} | {f.limit.text(f.unit)} | {'pass' if rs.passed else 'FAIL'} | {'pass' if rx.passed else 'FAIL'} |"
+                        + (" **broken by extraction** |" if rs.passed and not rx.passed else " |"))
+    return rows, verdicts, ok
+
+
 def compare_views(block: str, corners: list[str] | None = None, spec=None, jobs: int | None = None,
                   progress: bool = True, short: bool = False, timeout_s: float = 3600.0) -> tuple[str, bool]:
     """Run the block's figures of the spec table on both views; markdown and pass/fail of the pex view.
@@ -800,26 +827,7 @@ def compare_views(block: str, corners: list[str] | None = None, spec=None, jobs:
         t0 = time.time()
         res[v] = Engine(view=v, jobs=jobs, progress=progress, short=short, timeout_s=timeout_s).evaluate(figs, spec)
         wall[v] = time.time() - t0
-    rows = ["| figure | corner | limit | schematic | extracted | difference | schematic | extracted |",
-            "|---|---|---|---|---|---|---|---|"]
-    ok = True
-    fmt = lambda v, why: f"{v:.3f}" if v is not None else f"FAILED: {' '.join(str(why).split())[:120]}"
-    verdicts = []
-    for rs, rx in zip(res["sch"], res["pex"]):
-        f = rs.figure
-        cells = [(c, rs.corners.get(c), rx.corners.get(c)) for c in f.corners]
-        if f.mc_runs:
-            cells.append((f"MC {f.mc_stat} ({f.mc_runs} seeds)", rs.mc_stat, rx.mc_stat))
-        for c, vs, vx in cells:
-            a = vs.value if vs is not None and vs.ok else None
-            b = vx.value if vx is not None and vx.ok else None
-            pa, pb = f.limit.passes(a), f.limit.passes(b)
-            diff = f"{b - a:+.3f}" if a is not None and b is not None else "-"
-            rows.append(f"| {f.name} | {c} | {f.limit.text(f.unit)} | {fmt(a, vs.reason if vs else rs.reason)} | "
-                        f"{fmt(b, vx.reason if vx else rx.reason)} | {diff} | {'pass' if pa else 'FAIL'} | {'pass' if pb else 'FAIL'} |")
-        ok &= rx.passed
-        verdicts.append(f"| {f.name} | {f.limit.text(f.unit)} | {'pass' if rs.passed else 'FAIL'} | {'pass' if rx.passed else 'FAIL'} |"
-                        + (" **broken by extraction** |" if rs.passed and not rx.passed else " |"))
+    rows, verdicts, ok = view_table(res["sch"], res["pex"])
     rel = lambda p: p.relative_to(env.REPO) if p.is_relative_to(env.REPO) else p
     form = "the CI short form (Engine(short=True): `short:` corners, sweeps and Monte Carlo seeds)" if short \
         else f"the full figures at {', '.join(corners)}, no Monte Carlo"

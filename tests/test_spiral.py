@@ -232,7 +232,6 @@ def test_good_yaml_loads(tmp_path):
 
 # ---- the subcircuit in ngspice
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
 def test_subckt_impedance_in_ngspice(tmp_path):
     lib = sp.write_subckts(YAML, tmp_path / "spirals.lib")
     spirals = sp.load_spirals(YAML)

@@ -23,6 +23,7 @@ and starts every tool with `PDK=ihp-sg13g2`.
 
 | target | what |
 |---|---|
+| `make unmet` | the one list of what is not met (`kerf/unmet.py`): every figure of the table at each corner, Monte Carlo statistic and view (schematic, extracted) that is not met or not run, and every item of the brief's inventory (`design/brief.yaml`: blocks, benches, views, planted faults, the next release) not built; `.ci/run` prints it at its very end |
 | `make hand` | hand analysis as code (`hand/`): mirror gain, S12 with/without L_RES (sympy), width sweep, spiral model, budget; writes `hand/README.md` and `hand/plots/` |
 | `make spec` | the frozen specification table (`design/chain/spec.yaml`) |
 | `make netlist` | netlist every bench with xschem |
@@ -70,8 +71,25 @@ tests/           pytest; tests/cases holds our own test inputs (a probe block, e
    post-layout columns read "not run".
 5. The LEF views and the datasheet (`build/datasheet/`, text copy `docs/datasheet.md`): the table with
    pre- and post-layout columns, and a per-corner pre/post table with the shift of every figure.
-`make main` exits non-zero while any row fails: today OP1dB, OIP3 and the dynamic range (see
-`docs/datasheet.md`, the blocks' READMEs and the closing notes).
+6. The list of what is not met (`make unmet`), after a commit-size copy of the whole table's results
+   (`docs/results/results_chain.json`, and `results_chain_pex.json` after `make pex`) is kept for CI.
+`make main` exits non-zero while any row fails (see the list, `docs/datasheet.md` and the blocks' READMEs).
+
+## What is not met
+`make unmet` prints one list, and `.ci/run` prints the same list at its very end, after the tests and whatever
+their result. Each line: block, row, figure, corner or Monte Carlo statistic, view, best value, limit, and
+where the value comes from (a whole-table results file of `make main`, its committed copy in `docs/results/`,
+or the CI short form the tests just ran); a figure that no valid result holds is "NOT RUN", never met. A
+results file carries the hash of what its values depend on (`kerf.results.INPUTS`: schematics, spirals,
+corners, decks, measures, and for the extracted view the layout and extraction code) and each figure's bench,
+conditions, sweep and Monte Carlo: when either differs from today's, the file is stale and its figures count
+as not run. The second part lists every item of the brief's inventory (`design/brief.yaml`) not found built.
+The list is empty only when every figure is met everywhere and every item is built.
+
+A failing row does not fail CI: it is on the list. The tests check that every bench gives a value, the physics
+of the values (and some against a second route, e.g. the driver's `.noise` gain against its S21), that every
+gate fails just past its limit and passes just inside, and that planted faults fail their checks; none judges
+a row of the design against its limit.
 
 ## Measurements
 `kerf/measure/` holds small functions with units in their names, each tested on a synthetic signal:
