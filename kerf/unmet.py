@@ -410,13 +410,14 @@ def unmet(spec: S.Spec | None = None, brief: Brief | None = None, build: Path = 
 
 # ---------------------------------------------------------------- committed copies of whole-table results
 def keep(paths: list[Path], kept: Path = KEPT) -> list[Path]:
-    """Commit-size copies of whole-table results files (their plot detail left out) in docs/results/."""
+    """Commit-size copies of whole-table results files (their plot detail left out) in docs/results/: the
+    table's own run, or its CI short form (`kerf check --short`, listed as such)."""
     out = []
     kept.mkdir(parents=True, exist_ok=True)
     for p in paths:
         d = R.load(p)
-        if d.get("short") or not _whole(d):
-            raise KerfError(str(p), "only a run of the whole table (no --short, --figure or --corners) is kept")
+        if not _whole(d):
+            raise KerfError(str(p), "only a run of the whole table (no --figure or --corners) is kept")
         for f in d["figures"]:
             f.pop("detail", None)
         dst = kept / Path(p).name

@@ -184,7 +184,7 @@ def test_whole_table_wins_over_the_short_form(tmp_path):
     assert (ln.status, ln.what, ln.where) == ("FAIL", "conv_gain_db", "tt") and "whole table" in ln.source
 
 
-def test_kept_copy_is_read_and_keep_refuses_a_short_form(tmp_path):
+def test_kept_copy_is_read_and_keep_refuses_a_partial_run(tmp_path):
     build, kept = tmp_path / "build", tmp_path / "kept"
     p = _write(build, _results({("s22_db", "ss"): -10 + EPS}))
     [dst] = unmet.keep([p], kept)
@@ -193,8 +193,10 @@ def test_kept_copy_is_read_and_keep_refuses_a_short_form(tmp_path):
     [ln] = [ln for ln in _lines(build, kept)[0] if ln.view == "schematic"]
     assert ln.what == "s22_db" and "docs" not in ln.source and "kept" in ln.source
     s = _write(build, _results(short=True), short=True)
+    assert unmet.keep([s], kept)[0].name == "results_chain_short.json"      # a whole-table short form is kept
+    part = _write(build / "part", _results(), selection={"figure": "s22_db", "corners": None, "mc": "all"})
     with pytest.raises(KerfError, match="only a run of the whole table"):
-        unmet.keep([s], kept)
+        unmet.keep([part], kept)
 
 
 def test_unreadable_results_file_is_an_error_line(tmp_path):

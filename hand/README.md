@@ -89,10 +89,11 @@ L_RES          96.0  59.80   8.0  2.1  2   0.497   1.67   5.22   11.4       65  
 L_CHOKE1       93.0  48.80  10.0  2.1  2   0.399   1.28   3.97   12.5       70    37.1   6.42   2704
 L_CHOKE2      120.0 100.00  10.0  2.1  1   0.254   0.63   2.63   13.3      116    41.2   0.00   2281
 L_BIG         103.0  64.60   5.0  2.1  3   1.198   5.06  13.75    7.3       42    40.9   4.94   2464
-L_DRV_IN       71.5  43.30   6.0  2.1  2   0.363   2.00   5.63    8.8       93    24.4   3.52   3539
+L_DRV_IN      100.0  71.80   6.0  2.1  2   0.626   2.34   7.41    9.7       60    36.5   4.74   2590
 L_DRV_D2      119.0  90.80   6.0  2.1  2   0.817   2.58   8.59    9.2       48    44.6   5.56   2213
 L_DRV_X2       87.0  67.00  10.0  2.1  1   0.164   0.51   2.01   11.8      169    28.8   0.00   3036
 L_DRV_OUT     114.0  77.80   8.0  2.1  2   0.661   1.83   6.06   11.2       52    45.5   6.18   2250
+L_MIX_OUT     120.0 104.00   8.0  2.1  1   0.277   0.82   3.33   11.5      113    39.2   0.00   2344
 ```
 
 ## 5. Feasibility of every row (`hand/budget.py`)
@@ -114,7 +115,7 @@ Device figures: gm_IF 18.6 mS, gm_LO 15.2 mS, output device fT
 | op1db (`op1db_dbm`) | 6.98 dBm | >= 2 dBm | feasible | load line 7.7 dBm (tt) / 7.0 dBm (ss 1.08 V 125 C) at 20 mA; mixer IF-current limit 8.5 dBm; the smaller, less 1.0 dB |
 | oip3 (`oip3_dbm`) | 14 dBm | >= 10 dBm | feasible | OP1dB + 7.0 dB (9.6 dB for a cubic law; kept conservative) |
 | dynamic_range (`dr_20mhz_db`) | 70.2 dB | >= 70 dB | feasible | OP1dB 7.0 dBm over output noise -63.3 dBm in 20 MHz; shares: mixer 82 %, driver 1 13 %, driver 2 5 % (gamma 1.5, mixer +2.0 dB) |
-| dynamic_range (`atten_nf_db`) | 4.01 dB | <= 4.5 dB (allocation) | feasible | the resistive 50 ohm/side termination at the mixer's gates makes half the noise (3 dB), plus the loss |
+| dynamic_range (`atten_nf_db`) | 4.01 dB | <= 3 dB (allocation) | NOT feasible | the resistive 50 ohm/side termination at the mixer's gates makes half the noise (3 dB), plus the loss: the frozen 3 dB allocation (a matched passive attenuator alone: NF = loss) is not met by this termination |
 | lo_leakage (`lo_leak_dbc`) | -24.8 dBc | <= -25 dBc | NOT feasible | residual LO current against the (2/pi)A sideband at -15 dBm (A = 0.47 mA, B = 2.2 mA): LO pair 80/0.5 um mismatch sigma 0.54 % -> 6.0 uA; switch threshold mismatch -> 1.2 uA; P95 = 1.96 sigma. At risk: it sits within a few dB of the limit |
 | driver_s12 (`s12_db`) | -54.6 dB | <= -30 dB | feasible | two stages, each -27.3 dB with a Q=12 L_RES (hand/s12.py; ngspice -39.5 dB with an ideal one); the mirror input node is also low-impedance (1/gm1) |
 | s11_if (`s11_if_db`) | -20 dB | <= -10 dB | feasible | a resistive 50 ohm termination at 100 MHz; the attenuator's measured S11 (design/attenuator/README.md) |
@@ -126,21 +127,21 @@ Device figures: gm_IF 18.6 mS, gm_LO 15.2 mS, output device fT
 
 ### Decision on the limits
 
-**No limit is revised: every brief's figure is kept.** The budget finds each row reachable with sg13_lv_nmos at 24 GHz within 45 mA, but not all with room: `lo_leak_dbc` estimates -24.8 dBc against <= -25 dBc. These rows are at risk, not impossible: the shortfall is below the uncertainty of the conservative assumptions (gamma, switch efficiency, mixer noise margin, Pelgrom P95), and the levers are known (LO-pair area, IF transconductance, output-stage current within the 13 mA left in the budget). A limit moves only where it cannot be met, so they stay, and the benches of issue 4 decide.
+**No limit is revised: every brief's figure is kept.** The budget finds each row reachable with sg13_lv_nmos at 24 GHz within 45 mA, but not all with room: `atten_nf_db` estimates 4.01 dB against <= 3 dB (allocation); `lo_leak_dbc` estimates -24.8 dBc against <= -25 dBc. These rows are at risk, not impossible: the shortfall is below the uncertainty of the conservative assumptions (gamma, switch efficiency, mixer noise margin, Pelgrom P95), and the levers are known (LO-pair area, IF transconductance, output-stage current within the 13 mA left in the budget). A limit moves only where it cannot be met, so they stay, and the benches of issue 4 decide.
 
 The frozen table (the brief's figure is printed beside any revised limit):
 
 | row | figure | block | bench | limit | conditions | corners | MC |
 |---|---|---|---|---|---|---|---|
-| supply 1.2 V +-10 %, total current | `idd_total_ma` | chain | op_supply | <= 45 mA | atten_state=0, source=vdd | tt, ss, ff, supply |  |
+| supply 1.2 V +-10 %, total current | `idd_total_ma` | chain | tran_one_tone | <= 45 mA | atten_state=0, f_if_hz=100000000.0, f_lo_hz=23900000000.0, p_if_dbm=-30, p_lo_dbm=4, source=vdd | tt, ss, ff, supply |  |
 | conversion gain, maximum gain setting | `conv_gain_db` | chain | tran_one_tone | >= 12 dB | atten_state=0, f_if_hz=100000000.0, f_lo_hz=23900000000.0, p_if_dbm=-30, p_lo_dbm=4 | tt, ss, ff, supply |  |
 | output 1 dB compression point | `op1db_dbm` | chain | tran_one_tone | >= 2 dBm | atten_state=0, f_if_hz=100000000.0, f_lo_hz=23900000000.0, p_lo_dbm=4; p_if_dbm in [-40, -30, -25, -20, -17, -14, -12, -10, -8, -6, -4, -2] | tt, ss, ff, supply |  |
 | output third-order intercept | `oip3_dbm` | chain | tran_two_tone | >= 10 dBm | atten_state=0, f_if1_hz=100000000.0, f_if2_hz=110000000.0, f_lo_hz=23900000000.0, p_lo_dbm=4; p_if_dbm in [-40, -35, -30] | tt, ss, ff |  |
-| dynamic range in 20 MHz | `dr_20mhz_db` | chain | noise_out | >= 70 dB | atten_state=0, bw_hz=20000000.0, f_rf_hz=24000000000.0 | tt, ss, ff |  |
-| dynamic range in 20 MHz | `atten_nf_db` | attenuator | noise_out | <= 4.5 dB | atten_state=0, f_hz=100000000.0 | tt, ss, ff |  |
+| dynamic range in 20 MHz | `dr_20mhz_db` | chain | noise_out | >= 70 dB | atten_state=0, bw_hz=20000000.0, f_rf_hz=24000000000.0, f_if_hz=100000000.0 | tt, ss, ff |  |
+| dynamic range in 20 MHz | `atten_nf_db` | attenuator | noise_out | <= 3 dB | atten_state=0, f_hz=100000000.0 | tt, ss, ff |  |
 | S11 at IF | `s11_if_db` | chain | sp_if | <= -10 dB | f_hz=100000000.0; atten_state in [0, 1, 2, 3, 4, 5, 6, 7] | tt, ss, ff |  |
 | S11 at IF | `atten_s11_db` | attenuator | sp_states | <= -10 dB | f_hz=100000000.0; atten_state in [0, 1, 2, 3, 4, 5, 6, 7] | tt, ss, ff, supply | 40 seeds, worst |
-| S22 over 23.5-24.5 GHz | `s22_db` | chain | sp_rf | <= -10 dB | f1_hz=23500000000.0, f2_hz=24500000000.0 | tt, ss, ff |  |
+| S22 over 23.5-24.5 GHz | `s22_db` | chain | sp_rf | <= -10 dB | atten_state=0, f1_hz=23500000000.0, f2_hz=24500000000.0 | tt, ss, ff |  |
 | driver S12 | `s12_db` | driver | sp_band | <= -30 dB | f1_hz=23500000000.0, f2_hz=24500000000.0 | tt, ss, ff |  |
 | driver S12 | `driver_mu_min` | driver | sp_driver | >= 1 1 |  | tt, ss, ff |  |
 | LO leakage at the 95th percentile | `lo_leak_dbc` | chain | tran_one_tone | <= -25 dBc | atten_state=0, f_if_hz=100000000.0, f_lo_hz=23900000000.0, p_if_dbm=-15, p_lo_dbm=4 | tt, ss, ff | 40 seeds, p95 |
@@ -148,4 +149,4 @@ The frozen table (the brief's figure is printed beside any revised limit):
 | attenuator step error / phase change | `phase_change_deg` | attenuator | ac_transfer | <= 10 deg | f_hz=100000000.0; atten_state in [0, 1, 2, 3, 4, 5, 6, 7] | tt, ss, ff, supply | 40 seeds, worst |
 | area without pads | `area_mm2` | chain | layout | <= 0.8 mm2 |  | tt |  |
 
-Run time of this report: 3 s.
+Run time of this report: 23 s.

@@ -135,6 +135,14 @@ IL0 follows the rppd corner, because the termination and the series path scale t
 - **DC level.** The outputs are at 0 V DC, referenced to `VSS` through the 50 Ω terminations. If the mixer's IF gates need a DC bias, the mixer must AC-couple them (series MIM plus a bias resistor), or the whole path would have to be biased up, which costs switch gate drive.
 - **Signal swing.** With 0 V DC bias, a negative excursion beyond about −0.3 V per side starts to turn on the off switches (gate at 0 V) and to forward-bias the drain junctions. The block is meant for small IF levels (tens of mV per side). Large-signal compression has not been simulated.
 - **Gate leakage.** Gate leakage of the large switches gives a DC offset of about 10 µV at the outputs. This is negligible.
+- **Noise figure against its limit (issue 12).** The table froze the attenuator's NF allocation at 3 dB at
+  Milestone 1; it was eased to 4.5 dB four minutes after the freeze (commit 7eb38c1), which the project's rules
+  forbid, and is restored to 3 dB. The attenuator alone is matched and nearly lossless (NF = its loss, about
+  0.5 dB), but the bench measures it with the 50 Ω/side termination at the mixer's gates, whose own noise makes
+  half the output noise: 3 dB plus the loss, 3.6-3.7 dB over the corners (hand/README.md, budget). The row is on
+  the list of what is not met (`make unmet`); meeting it needs the termination's noise out of the measured path
+  (a noiseless match is not possible with a resistive one), or the mixer's gates to present the match. The
+  tables below were written against the eased 4.5 dB and their FAIL/pass marks of atten_nf_db read against it.
 - **Switching speed.** The control inverters are small (2u/4u) and drive up to about 0.9 pF of switch gates. They are meant for static control only: the switching time is on the order of ns, which was not simulated.
 
 ## Layout and extraction
