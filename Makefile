@@ -23,7 +23,8 @@ main: setup hand spec   ## the whole table (attenuator, driver, chain over corne
 	if ls build/pex/*/*.pex.spice >/dev/null 2>&1; then $(KERF) check --view pex --corners tt,ss,ff || s=1; \
 	else echo "make main: no extracted views (make pex): the datasheet's post-layout columns stay 'not run'"; fi; \
 	$(PY) -m kerf.views && $(PY) -m kerf.datasheet --copy docs/datasheet.md || s=2; \
-	$(PY) -m kerf.unmet --keep $$(ls build/results_chain.json build/results_chain_pex.json 2>/dev/null) || s=2; exit $$s
+	f=$$(ls build/results_chain.json build/results_chain_pex.json 2>/dev/null); \
+	$(PY) -m kerf.unmet $${f:+--keep $$f} || s=2; exit $$s
 
 # the tests; the CI short form's results land in build/results_*_short.json for the list of what is not met
 test: setup

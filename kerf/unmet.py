@@ -410,14 +410,16 @@ def unmet(spec: S.Spec | None = None, brief: Brief | None = None, build: Path = 
 
 # ---------------------------------------------------------------- committed copies of whole-table results
 def keep(paths: list[Path], kept: Path = KEPT) -> list[Path]:
-    """Commit-size copies of whole-table results files (their plot detail left out) in docs/results/: the
-    table's own run, or its CI short form (`kerf check --short`, listed as such)."""
+    """Commit-size copies of results files of the whole table (their plot detail left out) in docs/results/:
+    the table's own run, one limited to some corners (make main runs the extracted view at tt, ss and ff), or
+    its CI short form (`kerf check --short`, listed as such). Each value still counts only where it is the
+    table's figure at that corner (kerf.unmet reads every entry against the table)."""
     out = []
     kept.mkdir(parents=True, exist_ok=True)
     for p in paths:
         d = R.load(p)
-        if not _whole(d):
-            raise KerfError(str(p), "only a run of the whole table (no --figure or --corners) is kept")
+        if (d.get("selection") or {}).get("figure"):
+            raise KerfError(str(p), "only a run of the whole table (no --figure) is kept")
         for f in d["figures"]:
             f.pop("detail", None)
         dst = kept / Path(p).name

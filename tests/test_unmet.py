@@ -195,7 +195,7 @@ def test_kept_copy_is_read_and_keep_refuses_a_partial_run(tmp_path):
     s = _write(build, _results(short=True), short=True)
     assert unmet.keep([s], kept)[0].name == "results_chain_short.json"      # a whole-table short form is kept
     part = _write(build / "part", _results(), selection={"figure": "s22_db", "corners": None, "mc": "all"})
-    with pytest.raises(KerfError, match="only a run of the whole table"):
+    with pytest.raises(KerfError, match=r"only a run of the whole table \(no --figure\)"):
         unmet.keep([part], kept)
 
 
