@@ -55,6 +55,7 @@ from pathlib import Path
 
 from kerf import env
 from kerf.errors import KerfError
+from kerf.run import cores
 
 BUILD = env.REPO / "build" / "pex"
 DESIGN = env.REPO / "design"
@@ -836,7 +837,7 @@ def compare_views(block: str, corners: list[str] | None = None, spec=None, jobs:
             f"(Magic RC extraction of the layout, {pex.seconds:.1f} s), simulated as {rel(red_path)} (kerf.pexrc.reduce, "
             f"{red.get('seconds', 0):.1f} s: {red['fingers']} MOS fingers in {red['mos_instances']} instances, "
             f"{red['r']} R, {red['c']} C, {red['nodes']} nodes). Figures: {form}. "
-            f"Wall time on this machine ({jobs or os.environ.get('KERF_JOBS') or os.cpu_count()} parallel ngspice runs, "
+            f"Wall time on this machine ({jobs or os.environ.get('KERF_JOBS') or cores()} parallel ngspice runs, "
             f"cached runs count 0): schematic {wall['sch']:.0f} s, extracted {wall['pex']:.0f} s.\n\n"
             + "\n".join(rows) + "\n\n"
             + "| figure | limit | schematic | extracted | |\n|---|---|---|---|---|\n" + "\n".join(verdicts) + "\n\n"

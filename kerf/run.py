@@ -178,6 +178,14 @@ def _run_locked(deck: str, name: str, key: str, d: Path, timeout: float, force: 
     return RunResult(name, key, d, ok, reason, dt, False)
 
 
+def cores() -> int:
+    """The cores this process may run on (its CPU affinity, e.g. under taskset or a container's limit)."""
+    try:
+        return len(os.sched_getaffinity(0)) or 2
+    except (AttributeError, OSError):
+        return os.cpu_count() or 2
+
+
 def run_many(decks: list[tuple[str, str]], jobs: int | None = None, progress: str | None = None,
              timeout: float = 900.0, runs_dir: Path | None = None) -> list[RunResult]:
     """Run (name, deck) pairs in parallel over the machine's cores; order of results = order of decks.
@@ -186,7 +194,7 @@ def run_many(decks: list[tuple[str, str]], jobs: int | None = None, progress: st
     ngspice is a separate process, so threads are enough to keep every core busy.
     Progress goes to stderr as 'label: k/n done (f failed)'.
     """
-    jobs = jobs or int(os.environ.get("KERF_JOBS", 0)) or os.cpu_count() or 2
+    jobs = jobs or int(os.environ.get("KERF_JOBS", 0)) or cores()
     results: list[RunResult | None] = [None] * len(decks)
     # the same deck asked for twice (two figures sharing a run) is run once: one folder, one result
     unique: dict[tuple[str, str], list[int]] = {}
