@@ -296,15 +296,25 @@ def gds_bbox(gds: Path, cell: str) -> tuple[float, float, float, float]:
 #  gates   = GatPoly (5/0) over Activ (1/0): every MOS gate finger of the cell, flattened
 #  groups  = gates merged after sizing by `reach` um (devices closer than 2*reach form one group)
 #  ring    = p+ substrate contact: Activ and pSD (14/0), outside NWell (31/0), merged; each merged
-#            polygon is one candidate ring. It must be a closed loop that carries Cont (6/0) and Metal1
-#            (8/0) along it, i.e. the region enclosed by its outer contour (its hull) minus the
-#            polygon itself is a hole, and the group's gates all lie inside that hull.
+#            polygon is one candidate ring. It counts as a guard ring only when
+#              - it is a closed loop: the region enclosed by its outer contour (its hull) minus the
+#                polygon itself is a hole;
+#              - Metal1 (8/0) runs all the way round it: the Metal1 on the ring, merged, is itself a
+#                closed loop around the ring's hole (a Metal1 sliver somewhere on it is not enough);
+#              - it is contacted along its whole length: Cont (6/0) on the ring, each cut sized by half of
+#                RING_CONT_GAP_UM and clipped to the ring, is a closed loop around the hole, i.e. no
+#                stretch of the ring longer than RING_CONT_GAP_UM carries no contact (a contact somewhere
+#                on it is not enough). The kit generator's rings and ours have contacts at a 0.34 um
+#                pitch (the largest contact-free stretch in the attenuator, mixer, driver and chain is
+#                0.62 um, at corners).
 #  A group passes when some ring's hull contains every gate of the group; a single device inside its
 #  own guard ring passes by its own ring, a group of devices needs a ring around the whole group.
+#  A group that fails lists in "why" the candidate rings around it that were rejected, and why.
+RING_CONT_GAP_UM = 2.0
 _RING = r"""
 import json, sys
 import klayout.db as db
-gds, cell, reach = sys.argv[1], sys.argv[2], float(sys.argv[3])
+gds, cell, reach, cont_gap = sys.argv[1], sys.argv[2], float(sys.argv[3]), float(sys.argv[4])
 ly = db.Layout(); ly.read(gds)
 top = ly.cell(cell)
 def reg(l, d):
@@ -315,24 +325,44 @@ gates = (poly & activ).merged()
 ptap = ((activ & psd) - nwell).merged()
 um = lambda v: int(round(v / ly.dbu))
 groups = gates.sized(um(reach)).merged()
-rings = []
+def loop(r, inner):
+    # r runs all the way round: one of its merged polygons has a hole and its outer contour encloses inner
+    for q in r.merged().each():
+        if q.holes() and inner.not_inside(db.Region(db.Polygon(list(q.each_point_hull())))).is_empty():
+            return True
+    return False
+rings, rejected = [], []
 for p in ptap.each():
     if p.holes() == 0:
         continue
     hull = db.Region(db.Polygon(list(p.each_point_hull())))
     ring = db.Region(p)
-    # a ring is contacted and metal-covered along its length: Cont inside it and Metal1 over it
-    if (cont & ring).is_empty() or (m1 & ring).is_empty():
-        continue
-    rings.append(hull)
+    inner = hull - ring
+    why = []
+    if not loop(m1 & ring, inner):
+        why.append("Metal1 on it is no closed loop" if not (m1 & ring).is_empty() else "no Metal1 on it")
+    c = cont & ring
+    if c.is_empty():
+        why.append("no Cont on it")
+    elif not loop(c.sized(um(cont_gap / 2.0)) & ring, inner):
+        why.append(f"a stretch longer than {cont_gap:g} um without Cont")
+    b = p.bbox()
+    box = [b.left * ly.dbu, b.bottom * ly.dbu, b.right * ly.dbu, b.top * ly.dbu]
+    if why:
+        rejected.append((hull, "p+ ring at (%.1f,%.1f)-(%.1f,%.1f): %s" % (*box, ", ".join(why))))
+    else:
+        rings.append(hull)
 out = []
 for gp in groups.each():
     g = gates.interacting(db.Region(gp))
     ok = any(g.not_inside(h).is_empty() for h in rings)
     b = g.bbox()
-    out.append({"gates": g.count(), "bbox_um": [b.left * ly.dbu, b.bottom * ly.dbu, b.right * ly.dbu, b.top * ly.dbu],
-                "enclosed": ok})
-json.dump({"groups": out, "rings": len(rings)}, sys.stdout)
+    rec = {"gates": g.count(), "bbox_um": [b.left * ly.dbu, b.bottom * ly.dbu, b.right * ly.dbu, b.top * ly.dbu],
+           "enclosed": ok}
+    if not ok:
+        rec["why"] = [t for h, t in rejected if g.not_inside(h).is_empty()]
+    out.append(rec)
+json.dump({"groups": out, "rings": len(rings), "rejected": [t for h, t in rejected]}, sys.stdout)
 """
 
 
@@ -347,12 +377,15 @@ class RingCheck:
             return f"guard rings: all {len(self.groups)} MOS groups enclosed by a closed p+ ring"
         return "guard rings: " + "; ".join(
             f"{g['gates']} gate fingers at ({g['bbox_um'][0]:.1f},{g['bbox_um'][1]:.1f})-({g['bbox_um'][2]:.1f},{g['bbox_um'][3]:.1f}) um without a closed p+ ring"
+            + (f" (rejected: {'; '.join(g['why'])})" if g.get("why") else "")
             for g in self.unringed)
 
 
-def guard_ring_check(gds: Path, cell: str, reach_um: float = 2.0) -> RingCheck:
-    """The MOS groups of `cell` that no complete p+ substrate ring encloses (empty list: pass)."""
-    r = _kpy(_RING, gds, cell, reach_um)
+def guard_ring_check(gds: Path, cell: str, reach_um: float = 2.0, cont_gap_um: float = RING_CONT_GAP_UM) -> RingCheck:
+    """The MOS groups of `cell` that no complete p+ substrate ring encloses (empty list: pass): closed,
+    with a closed Metal1 loop on it and no stretch longer than cont_gap_um without Cont (see _RING).
+    An unenclosed group's dict has "why": the rejected candidate rings around it and their reasons."""
+    r = _kpy(_RING, gds, cell, reach_um, cont_gap_um)
     if not r["groups"]:
         raise KerfError(str(gds), f"cell {cell} has no MOS gate (GatPoly over Activ): nothing to check")
     bad = [g for g in r["groups"] if not g["enclosed"]]

@@ -402,7 +402,14 @@ def read_lvsdb(lvsdb: Path) -> dict:
     return json.loads(p.stdout)
 
 
-def _close(a: float, b: float, rel: float = 1e-3, absu: float = 1e-4) -> bool:
+# Size tolerance of every matched device pair (MOS W and L, rppd w and l, cap_cmim w and l; um): layout and
+# schematic agree when they differ by at most SIZE_REL of the larger of the two, or by SIZE_ABS_UM (a
+# floor for rounding in the deck's database, far below the 0.005 um drawing grid).
+SIZE_REL = 1e-3
+SIZE_ABS_UM = 1e-4
+
+
+def _close(a: float, b: float, rel: float = SIZE_REL, absu: float = SIZE_ABS_UM) -> bool:
     return abs(a - b) <= max(absu, rel * max(abs(a), abs(b)))
 
 
@@ -476,7 +483,7 @@ def compare(db: dict, ref_devs: dict[str, dict], dummy_refs: set[str] = frozense
             continue
         keys = ("W", "L") if "W" in rp else ("w", "l")
         for k in keys:
-            if k in lp and k in rp and not _close(lp[k], rp[k]):
+            if k in lp and k in rp and not _close(lp[k], rp[k], SIZE_REL, SIZE_ABS_UM):
                 problems.append(f"{k} layout {lp[k]:g} vs schematic {rp[k]:g}")
         sd = ref_devs.get(ref) or {k.upper(): v for k, v in ref_devs.items()}.get(ref.upper())
         if sd and "ng" in sd:

@@ -108,18 +108,64 @@ def test_drc_clean_with_the_full_deck(built, tmp_path):
 
 
 # ---------------------------------------------------------------- planted faults
-@pytest.mark.slow
-def test_fault_a_metal1_spacing_fails_drc(built, texts, tmp_path):
-    # a Metal1 shape 0.10 um from the control ring's Metal1 (rule M1.b: 0.18 um)
+def _deck_rule(name: str) -> float:
+    """A rule value as the kit's DRC deck uses it (ihp-sg13g2.drc get_drc_values: the tech JSON of the pycell
+    library merged with the deck's own rule_decks/sg13g2_tech_default.json, whose values win)."""
+    import json
+    drc_dir = drc._drc_script().parent
+    rules: dict = {}
+    for f in (drc_dir / "../../python/sg13g2_pycell_lib/sg13g2_tech_mod.json", drc_dir / "rule_decks/sg13g2_tech_default.json"):
+        if f.is_file():
+            rules.update(json.loads(f.read_text()).get("drc_rules", {}))
+    return float(rules[name])
+
+
+def _markers(lyrdb: Path, rule: str) -> list[list[float]]:
+    """The numbers (um) of every marker of one rule in a result database (an edge pair: x, y of 4 points)."""
+    import xml.etree.ElementTree as ET
+    out = []
+    for it in ET.parse(lyrdb).getroot().iter("item"):
+        if (it.findtext("category") or "").strip().strip("'") == rule:
+            out += [[float(v) for v in re.findall(r"-?\d+(?:\.\d+)?", val.text.split(":", 1)[1])]
+                    for val in it.iter("value")]
+    return out
+
+
+def _metal1_beside_the_control_ring(built, texts, space: float, tmp_path: Path) -> tuple[Path, float, float]:
+    """A copy of the layout with a 0.2 x 0.5 um Metal1 shape `space` um inside the control ring's left side
+    (Metal1, 0.6 um wide), level with the VSS pin; returns (gds, ring edge x, y). 0.5 um of parallel run
+    keeps the shape clear of M1.e (0.22 um beside wide Metal1 only for a parallel run of more than 1 um)."""
     x, y = min(texts["VSS"])          # the VSS pin on the control ring's left side
     ring = [b for b in layout.top_shapes(built.gds, built.cell, [M1])["8/0"] if b[0] <= x <= b[2] and b[1] <= y <= b[3]]
     assert ring, "no Metal1 under the VSS pin"
     edge = ring[0][2]
-    bad = tmp_path / "a.gds"
-    layout.edit_gds(built.gds, bad, built.cell, [{"op": "add", "layer": list(M1), "box": [edge + 0.10, y - 0.5, edge + 0.30, y + 0.5]}])
+    gds = tmp_path / f"m1_space_{space:g}.gds"
+    layout.edit_gds(built.gds, gds, built.cell, [{"op": "add", "layer": list(M1), "box": [edge + space, y - 0.25, edge + space + 0.2, y + 0.25]}])
+    return gds, edge, y
+
+
+@pytest.mark.slow
+def test_fault_a_metal1_spacing_fails_drc(built, texts, tmp_path):
+    # a Metal1 shape 0.01 um closer to the control ring's Metal1 than rule M1.b allows (0.18 um in the kit's deck)
+    rule = _deck_rule("M1_b")
+    bad, edge, y = _metal1_beside_the_control_ring(built, texts, round(rule - 0.01, 3), tmp_path)
     r = drc.run_drc(bad, built.cell, tmp_path / "drc")
     assert not r.passed and not r.reason
-    assert r.counts.get("M1.b", 0) >= 1, r.summary()
+    assert r.counts == {"M1.b": 1}, r.summary()
+    # the one marker is that gap: the new shape's left edge and the ring's right edge, level with it
+    (m,) = _markers(r.lyrdb, "M1.b")
+    xs, ys = sorted({round(v, 4) for v in m[0::2]}), m[1::2]
+    assert xs == [round(edge, 4), round(edge + rule - 0.01, 4)], m
+    assert all(abs(v - y) < 0.5 for v in ys), m
+
+
+@pytest.mark.slow
+def test_metal1_at_the_spacing_rule_passes_drc(built, texts, tmp_path):
+    # the same shape exactly at the rule's distance: no marker at all (the unchanged layout is
+    # test_drc_clean_with_the_full_deck)
+    ok, _edge, _y = _metal1_beside_the_control_ring(built, texts, _deck_rule("M1_b"), tmp_path)
+    r = drc.run_drc(ok, built.cell, tmp_path / "drc")
+    assert r.passed and r.total == 0 and not r.reason, r.summary()
 
 
 def test_fault_b_outp_shorted_to_outn_fails_lvs(built, texts, tmp_path):
