@@ -169,16 +169,21 @@ _FIG_KEYS = {"name", "block", "bench", "measure", "unit", "min", "max", "brief",
              "conditions", "sweep", "corners", "mc", "short", "note", "uses"}
 
 
-def load(path: Path | str = SPEC) -> Spec:
-    path = Path(path)
+def read_yaml(path: Path, missing: str):
+    """A YAML file's content; a missing file or bad YAML is a one-line KerfError naming the file (and line)."""
     if not path.is_file():
-        raise KerfError(str(path), "specification table not found")
+        raise KerfError(str(path), missing)
     try:
-        doc = yaml.safe_load(path.read_text())
+        return yaml.safe_load(path.read_text())
     except yaml.YAMLError as exc:
         mark = getattr(exc, "problem_mark", None)
         at = f" line {mark.line + 1}" if mark else ""
         raise KerfError(f"{path}{at}", f"not valid YAML: {getattr(exc, 'problem', exc)}") from None
+
+
+def load(path: Path | str = SPEC) -> Spec:
+    path = Path(path)
+    doc = read_yaml(path, "specification table not found")
     if not isinstance(doc, dict) or not isinstance(doc.get("rows"), list) or not doc["rows"]:
         raise KerfError(f"{path}: rows", "missing or empty list of rows")
     rows, names = [], set()

@@ -27,8 +27,6 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import yaml
-
 from kerf import corners as C
 from kerf import env
 from kerf import results as R
@@ -64,14 +62,7 @@ _FOUND_KEYS = {"files", "tests", "figures", "corners", "benches"}
 
 def load_brief(path: Path | str = BRIEF) -> Brief:
     path = Path(path)
-    if not path.is_file():
-        raise KerfError(str(path), "the brief's inventory is missing")
-    try:
-        doc = yaml.safe_load(path.read_text())
-    except yaml.YAMLError as exc:
-        mark = getattr(exc, "problem_mark", None)
-        at = f" line {mark.line + 1}" if mark else ""
-        raise KerfError(f"{path}{at}", f"not valid YAML: {getattr(exc, 'problem', exc)}") from None
+    doc = S.read_yaml(path, "the brief's inventory is missing")
     if not isinstance(doc, dict) or not isinstance(doc.get("items"), list) or not doc["items"]:
         raise KerfError(f"{path}: items", "missing or empty list of items")
     figs = doc.get("figures") or {}
