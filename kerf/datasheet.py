@@ -152,6 +152,7 @@ def make_row(spec_fig, title: str, src: Sources) -> Row:
     r = Row(title, f.name, f.block, f.unit, limit_cell(None, f), f.revised, f.brief.text(f.unit), f.reason)
     e, path, doc = src.find(f.block, f.name)
     if e is not None:
+        e = R.judged(e, f)          # today's limit, whatever the file was written against
         r.entry = e
         r.source = _rel(path) + (" (short form)" if doc.get("short") else "")
         corners = e.get("corners") or {}
@@ -174,6 +175,7 @@ def make_row(spec_fig, title: str, src: Sources) -> Row:
             r.reasons = ["failed (the results file states no reason)"]
     pe, ppath, _ = src.find(f.block, f.name, view="pex")
     if pe is not None:
+        pe = R.judged(pe, f)
         r.post = fmt(pe.get("worst")) + ("" if pe.get("status") == "pass" else " FAIL")
     return r
 

@@ -146,6 +146,30 @@ def figure_dict(fr, row_title: str = "") -> dict:
     return d
 
 
+def judged(e: dict, fig) -> dict:
+    """A results entry judged again against today's limit of its figure (kerf.spec.Figure): a file written
+    before a limit changed keeps its values, never its old verdict. Worst, margin, passed, status, reasons
+    and the limit are recomputed from the corner values and the Monte Carlo statistic; an entry that holds
+    no value at all (a figure that could not be set up) keeps its own failure."""
+    vals = [(c, (v or {}).get("value")) for c, v in (e.get("corners") or {}).items()]
+    m = e.get("mc") or {}
+    if m:
+        vals.append((f"Monte Carlo {m.get('stat_name', '?')} of {len(m.get('values') or [])}", m.get("stat")))
+    if not vals:
+        return e
+    lim = fig.limit
+    out = dict(e)
+    reasons = [f"{c}: {(e.get('corners') or {}).get(c, {}).get('reason') or m.get('stat_reason') or 'no value'}"
+               for c, v in vals if v is None]
+    reasons += [f"{c}: {_fmt(v)} {fig.unit} is outside the limit {lim.text(fig.unit)}"
+                for c, v in vals if v is not None and not lim.passes(v)]
+    ok = not reasons
+    worst = lim.worst([v for _, v in vals]) if all(v is not None for _, v in vals) else None
+    out.update({"limit": _limit(lim, fig.unit), "worst": worst, "margin": lim.margin(worst), "passed": ok,
+                "status": "pass" if ok else "FAIL", "reasons": reasons})
+    return out
+
+
 # ---------------------------------------------------------------- per-corner detail for plots
 # The engine keeps only each figure's value; a plot wants the curve behind it. Detail functions
 # reread the (cached) runs of a figure's corners: the decks are rebuilt exactly as the engine builds

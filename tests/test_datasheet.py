@@ -166,7 +166,9 @@ def test_post_layout_column_from_a_pex_results_file(build, sheet, tmp_path):
     d = json.loads((b / "results_driver.json").read_text())
     d["view"] = "pex"
     mu = next(f for f in d["figures"] if f["name"] == "driver_mu_min")
-    mu["worst"] = 1.0123
+    for c in mu["corners"].values():           # the extracted values; the lowest is the worst
+        c["value"] = max(c["value"], 1.02)
+    mu["corners"]["tt"]["value"] = 1.0123
     (b / "results_driver_pex.json").write_text(json.dumps(d))
     w = datasheet.generate(SPEC, b, tmp_path / "out", build_layout=False)
     table = _table(w["md"].read_text(), "row")
@@ -386,3 +388,26 @@ def test_a_partial_newer_run_does_not_replace_the_whole_table(build, tmp_path):
     (b / "results_chain.json").write_text(json.dumps(part))
     md = datasheet.generate(SPEC, b, tmp_path / "o2", build_layout=False)["md"].read_text()
     assert _table(md, "row")["driver_mu_min"]["pre-layout"] == "7.777"
+
+
+def test_results_are_judged_against_todays_limit(build, tmp_path):
+    """A results file written before a limit changed keeps its values, never its verdict: an entry marked
+    pass against an old, looser limit is FAIL in the datasheet when its value is past today's limit, and
+    one marked FAIL against an old, tighter limit passes when inside today's."""
+    b = tmp_path / "build"
+    shutil.copytree(build, b)
+    p = b / "results_driver.json"
+    d = json.loads(p.read_text())
+    lim = S.load(SPEC).figure("driver_mu_min").limit
+    mu = next(f for f in d["figures"] if f["name"] == "driver_mu_min")
+    mu["corners"]["tt"]["value"] = lim.min - 1e-3
+    mu.update(status="pass", passed=True, reasons=[], limit={"min": 0.9, "max": None, "text": ">= 0.9 1"})
+    p.write_text(json.dumps(d))
+    table = _table(datasheet.generate(SPEC, b, tmp_path / "out", build_layout=False)["md"].read_text(), "row")
+    assert table["driver_mu_min"]["result"] == "**FAIL**"
+    for c in mu["corners"].values():
+        c["value"] = lim.min + 1e-3
+    mu.update(status="FAIL", passed=False, reasons=["old"], limit={"min": 1.1, "max": None, "text": ">= 1.1 1"})
+    p.write_text(json.dumps(d))
+    table = _table(datasheet.generate(SPEC, b, tmp_path / "out2", build_layout=False)["md"].read_text(), "row")
+    assert table["driver_mu_min"]["result"] == "pass"
