@@ -380,7 +380,7 @@ def test_a_partial_newer_run_does_not_replace_the_whole_table(build, tmp_path):
     part = json.loads(json.dumps(d))
     part["selection"] = {"figure": "driver_mu_min", "corners": ["tt"], "mc": "none"}
     part["figures"] = [f for f in part["figures"] if f["name"] == "driver_mu_min"]
-    part["figures"][0]["worst"] = 7.777
+    part["figures"][0]["corners"] = {"tt": {"value": 7.777, "reason": ""}}
     (b / "results_chain.json").write_text(json.dumps(part))        # newer than results_driver.json
     md = datasheet.generate(SPEC, b, tmp_path / "o1", build_layout=False)["md"].read_text()
     assert _num(_table(md, "row")["driver_mu_min"]["pre-layout"]) == pytest.approx(whole, rel=1e-3)
