@@ -42,4 +42,22 @@ seeds. A figure's limits are the same in both forms.
 
 ## Results
 `make main` prints the whole table (tt, ss, ff, the supply sweep, 40 mismatch seeds of the LO leakage with
-its yield report) into `build/check_chain.md`; see the closing notes for the latest numbers.
+its yield report) into `build/check_chain.md`, keeps a copy of its results in `docs/results/`, and ends with the
+list of what is not met (`make unmet`), which is the one place that says where the chain stands.
+
+Whole table of 2026-12-17 (schematic view, 1303 runs, 3070 s on 6 cores; worst value, margin):
+
+| figure | worst | corner | margin |
+|---|---|---|---|
+| idd_total_ma | 42.9 mA | ff | +2.1 |
+| conv_gain_db | 15.7 dB | ss | +3.65 |
+| op1db_dbm | -2.32 dBm | vdd1.00 | **-4.32** (fails at tt 1.29, ss -2.26, ff 1.93, 1.00-1.20 V; 2.48 at 1.32 V) |
+| oip3_dbm | 6.81 dBm | ss | **-3.19** (tt 11.4, ff 12.8) |
+| dr_20mhz_db | 51.8 dB | ff | **-18.2** (tt 56.7, ss 60.6) |
+| atten_nf_db | 3.70 dB | ff | **-0.70** against the restored 3 dB (attenuator README) |
+| s11_if_db / atten_s11_db | -17.5 / -18.3 dB | ss | +7.5 / +8.3 (MC worst of 40: -21.8) |
+| s22_db | -15.3 dB | ss | +5.3 |
+| s12_db / driver_mu_min | -37.2 dB / 1.04 | ss / ff | +7.2 / +0.04 |
+| lo_leak_dbc | -28.0 dBc (p95 of 40) | MC | +3.0 (yield 40/40, 91-100 %) |
+| step_error_db / phase_change_deg | 0.168 dB / 0.96 deg | ff / MC | +0.33 / +9.0 |
+| area_mm2 | 0.700 mm2 | layout | +0.10 |
