@@ -28,7 +28,7 @@ main: setup hand spec   ## the whole table (attenuator, driver, chain over corne
 
 # the tests; the CI short form's results land in build/results_*_short.json for the list of what is not met
 test: setup
-	$(PY) -m pytest -q
+	$(PY) -m pytest -q --durations=25
 
 unmet: setup           ## the one list of what is not met: figures per corner, statistic and view, and every item of the brief not built (design/brief.yaml)
 	@$(PY) -m kerf.unmet
