@@ -159,7 +159,9 @@ class Source:
     @property
     def label(self) -> str:
         where = _rel(self.path)
-        form = "CI short form" if self.doc.get("short") else "whole table" if _whole(self.doc) else "partial run"
+        by = (self.doc.get("selection") or {}).get("by")
+        form = ("CI short form" if self.doc.get("short") else f"run by {by}" if by else
+                "whole table" if _whole(self.doc) else "partial run")
         return f"{form}, {where} ({str(self.doc.get('created', '?'))[:10]})"
 
 
