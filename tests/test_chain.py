@@ -94,9 +94,12 @@ def test_planted_fault_output_mirror_halved(tmp_path, short):
     sch = root / "driver" / "driver.sch"
     assert set_attr(sch, "M4", "w", "125u") == "250u"
     set_attr(sch, "M4", "ng", "50")
-    fig = replace(SPEC.figure("op1db_dbm"), corners=("tt",))
+    op = SPEC.figure("op1db_dbm")
+    # tt only: the short form's own corners would run the faulty chain at ss and ff too
+    fig = replace(op, corners=("tt",), short={k: v for k, v in op.short.items() if k != "corners"})
     [bad] = Engine(design_root=root, progress=False, short=True, netlist_dir=tmp_path / "nl").evaluate([fig])
     good = short["op1db_dbm"].corners["tt"]
+    assert set(bad.corners) == {"tt"}
     assert good.ok and bad.corners["tt"].ok, bad.reason
     assert bad.corners["tt"].value < good.value - 2, (bad.corners["tt"].value, good.value)
     # the fault's verdict is the unchanged chain's made worse: its margin falls by the same 2 dB
