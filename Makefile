@@ -26,9 +26,11 @@ main: setup hand spec   ## the whole table (attenuator, driver, chain over corne
 	f=$$(ls build/results_chain.json build/results_chain_pex.json 2>/dev/null); \
 	$(PY) -m kerf.unmet $${f:+--keep $$f} || s=2; exit $$s
 
-# the tests; the CI short form's results land in build/results_*_short.json for the list of what is not met
+# the tests, two files at a time (a layout, DRC or LVS test then runs beside a simulating one: CI fits in an hour
+# on 2 cores; runs, netlists, layouts and extractions are locked per folder); the CI short form's results land
+# in build/results_*.json for the list of what is not met
 test: setup
-	$(PY) -m pytest -q --durations=25
+	$(PY) -m pytest -q -n 2 --dist loadfile --durations=25
 
 unmet: setup           ## the one list of what is not met: figures per corner, statistic and view, and every item of the brief not built (design/brief.yaml)
 	@$(PY) -m kerf.unmet

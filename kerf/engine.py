@@ -169,8 +169,13 @@ class Engine:
                 key = hashlib.sha256(yml.read_bytes()).hexdigest()[:12]
                 lib = env.RUNS / "models" / f"spirals-{key}.lib"
                 if not lib.exists():
+                    # written whole, then renamed: a parallel worker never includes a half-written library
+                    import os
+
                     lib.parent.mkdir(parents=True, exist_ok=True)
-                    write_subckts(yml, lib)
+                    tmp = lib.with_name(f"{lib.name}.{os.getpid()}.tmp")
+                    write_subckts(yml, tmp)
+                    tmp.replace(lib)
                 self._models_inc = f".include {lib}"
             if not isinstance(self.view, str):
                 self._models_inc = "\n".join(x for x in (self._models_inc, self.view.deck_extra()) if x)

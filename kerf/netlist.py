@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import fcntl
 import re
 import subprocess
 from pathlib import Path
@@ -20,6 +21,13 @@ def netlist_sch(sch: Path, out_dir: Path, design_root: Path = DESIGN) -> str:
     if not sch.is_file():
         raise KerfError(str(sch), "schematic not found")
     out_dir.mkdir(parents=True, exist_ok=True)
+    # one netlister per folder at a time (parallel test workers netlist the same benches into one folder)
+    with open(out_dir / f".{sch.stem}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        return _netlist_locked(sch, out_dir, design_root, xschem)
+
+
+def _netlist_locked(sch: Path, out_dir: Path, design_root: Path, xschem: str) -> str:
     out = out_dir / (sch.stem + ".spice")
     if out.exists():
         out.unlink()
