@@ -12,8 +12,13 @@ under `$PDK_ROOT/ihp-sg13g2`, `PDK_ROOT` defaults to `/opt/pdk`):
 
 ```sh
 make main    # sets up .venv; hand analysis, the frozen table, the whole chain's table over corners and mismatch, then the datasheet
-make test    # sets up .venv, runs the test suite (CI runs this through .ci/run)
+make test    # sets up .venv, runs the test suite (CI runs this through .ci/run, then prints make unmet)
 ```
+
+`make test` runs two test files at a time (pytest-xdist, `--dist loadfile`), so that a layout, DRC or LVS
+test overlaps a simulating one; every run, netlist, layout and extraction folder is locked per worker. On a
+clean clone `.ci/run` took 51.7 min on 2 cores (`taskset -c 0,1`, 99 CPU-minutes) and 29.4 min on 6 cores
+(2026-12-17, 457 tests); the chain's short-form transients are most of it.
 
 Each one creates `.venv` with `python3 -m venv` and `pip install -e .[test]` (numpy, scipy, sympy,
 scikit-rf, spicelib, pyyaml, matplotlib, jinja2, pytest), checks that `PDK_ROOT` holds `ihp-sg13g2`,
