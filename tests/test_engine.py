@@ -201,6 +201,17 @@ def _one_complete_run(runs: Path, tally: Path, d: Path):
     assert raw.nPoints == 1 and float(raw.get_trace("v(b)").get_wave()[0]) == pytest.approx(0.9)
 
 
+def _divider_folders(tmp_path):
+    """A runs folder, a tally folder (one file per real ngspice run), the divider deck and its run folder."""
+    from kerf.run import deck_key
+
+    runs, tally = tmp_path / "runs", tmp_path / "tally"
+    runs.mkdir()
+    tally.mkdir()
+    deck = _divider_deck(tally)
+    return runs, tally, deck, runs / f"divider-{deck_key(deck)}"
+
+
 def test_two_processes_share_one_run_folder_safely(tmp_path):
     """Two processes ask for the same deck at once: one runs it, the other waits on the folder's lock
     and gets the cached result; the folder holds one complete run. The test holds the lock until both
@@ -208,14 +219,8 @@ def test_two_processes_share_one_run_folder_safely(tmp_path):
     import fcntl
     import json
 
-    from kerf.run import deck_key
-
-    runs, tally = tmp_path / "runs", tmp_path / "tally"
-    runs.mkdir()
-    tally.mkdir()
-    deck = _divider_deck(tally)
+    runs, tally, deck, d = _divider_folders(tmp_path)
     (tmp_path / "deck.cir").write_text(deck)
-    d = runs / f"divider-{deck_key(deck)}"
     with open(runs / f"{d.name}.lock", "a") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         procs = [subprocess.Popen([sys.executable, "-c", _CHILD, str(tmp_path / "deck.cir"), str(runs)],
@@ -238,13 +243,9 @@ def test_two_threads_share_one_run_folder_safely(tmp_path):
     import fcntl
     import threading
 
-    from kerf.run import deck_key, run_deck
+    from kerf.run import run_deck
 
-    runs, tally = tmp_path / "runs", tmp_path / "tally"
-    runs.mkdir()
-    tally.mkdir()
-    deck = _divider_deck(tally)
-    d = runs / f"divider-{deck_key(deck)}"
+    runs, tally, deck, d = _divider_folders(tmp_path)
     results = []
     with open(runs / f"{d.name}.lock", "a") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
@@ -261,13 +262,9 @@ def test_two_threads_share_one_run_folder_safely(tmp_path):
 
 def test_a_folder_left_without_done_is_rerun_by_the_lock_holder(tmp_path):
     """A worker that died mid-run leaves a folder without `done`: the next lock holder replaces it."""
-    from kerf.run import deck_key, run_deck
+    from kerf.run import run_deck
 
-    runs, tally = tmp_path / "runs", tmp_path / "tally"
-    runs.mkdir()
-    tally.mkdir()
-    deck = _divider_deck(tally)
-    d = runs / f"divider-{deck_key(deck)}"
+    runs, tally, deck, d = _divider_folders(tmp_path)
     d.mkdir()
     (d / "deck.cir").write_text("* half written")
     (d / "out.raw").write_text("stale")
