@@ -6,9 +6,15 @@ Flow (all outputs in a git-ignored build folder, build/layout/<block>/ by defaul
      which design/<block>/layout/<block>.tcl sources: the script types no device size, so layout
      and schematic cannot drift;
   3. Magic runs the script (`magic -dnull -noconsole -rcfile <kit magicrc> <block>.tcl`, PDK=ihp-sg13g2,
-     KERF_PARAMS / KERF_GDS / KERF_VARIANT in the environment) and writes <block>.gds.
-A build is cached: it is skipped when the hash of (script, parameter file, variant) matches the
-hash stored beside an existing GDS.
+     KERF_PARAMS / KERF_GDS in the environment) and writes <block>.gds;
+  4. the block's interface: the script makes each pin label a Magic port with the index of the pin in its
+     own PORTS list (the order of the block's symbol) and prints Magic's port indices, read back from the
+     drawn cell, as `KERF_PORT <index> <name>` lines; each is written into the GDS as a property of the
+     top cell's texts of that pin (kerf.lvs.PORT_PROP), which LVS compares with the reference's .subckt
+     line (kerf.lvs.layout_ports). The order is never taken from the netlist it is compared with.
+A build is cached: it is skipped when the hash of (script, parameter file, tools) matches the hash stored
+beside an existing GDS. A planted layout fault is a patch of a copy of design/ (tests/faults/,
+kerf.plant.apply_patch), built from that copy like any design.
 
 The KLayout work (bounding box, guard-ring check, planted-fault edits) runs as small scripts under
 $PYTHON_EXE, the Python that carries the klayout module for the kit's own DRC/LVS runners.
@@ -27,7 +33,7 @@ from pathlib import Path
 
 from kerf import env
 from kerf.errors import KerfError
-from kerf.lvs import klayout_python, load_spiral_table, lvs_netlist, parse_cdl
+from kerf.lvs import PORT_PROP, klayout_python, layout_ports, load_spiral_table, lvs_netlist, parse_cdl
 
 BUILD = env.REPO / "build" / "layout"
 DESIGN = env.REPO / "design"
@@ -45,6 +51,7 @@ class LayoutBuild:
     seconds: float
     params: Path
     devices: int
+    ports: list[str] = field(default_factory=list)   # the block's ports in the order its layout states
 
 
 def magicrc() -> Path:
@@ -93,20 +100,19 @@ def _hash(*parts: str) -> str:
     return h.hexdigest()[:16]
 
 
-def build(block: str = "attenuator", out_dir: Path | None = None, variant: str = "",
+def build(block: str = "attenuator", out_dir: Path | None = None,
           design_root: Path | None = None, force: bool = False) -> LayoutBuild:
-    """Build design/<block>/layout/<block>.tcl into <out_dir>/<block>.gds (cached).
+    """Build <design_root>/<block>/layout/<block>.tcl into <out_dir>/<block>.gds (cached).
     Concurrent builds of the same folder (parallel test workers) are serialised by a lock file."""
     import fcntl
-    tag = re.sub(r"[^A-Za-z0-9_.-]+", "_", variant)
-    out_dir = Path(out_dir) if out_dir else BUILD / (block if not variant else f"{block}-{tag}")
+    out_dir = Path(out_dir) if out_dir else BUILD / block
     out_dir.mkdir(parents=True, exist_ok=True)
     with open(out_dir / ".lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
-        return _build(block, out_dir, variant, design_root, force)
+        return _build(block, out_dir, design_root, force)
 
 
-def _build(block: str, out_dir: Path, variant: str, design_root: Path | None, force: bool) -> LayoutBuild:
+def _build(block: str, out_dir: Path, design_root: Path | None, force: bool) -> LayoutBuild:
     env.setup()
     root = Path(design_root) if design_root else DESIGN
     script = root / block / "layout" / f"{block}.tcl"
@@ -133,7 +139,7 @@ def _build(block: str, out_dir: Path, variant: str, design_root: Path | None, fo
     keyfile = out_dir / f"{block}.key"
     magic = env.require_tool("magic")
     tools = f"{magic} {os.stat(magic).st_mtime_ns} {magicrc()} {os.stat(magicrc()).st_mtime_ns}"
-    key = _hash(script.read_text(), ptext, variant, tools,
+    key = _hash(script.read_text(), ptext, tools, _SETPORTS,
                 *(hashlib.sha256(b).hexdigest() for b in subkeys))
     t0 = time.time()
     cached = (not force and gds.is_file() and keyfile.is_file() and keyfile.read_text().split()[0] == key)
@@ -144,7 +150,7 @@ def _build(block: str, out_dir: Path, variant: str, design_root: Path | None, fo
     else:
         if gds.exists():
             gds.unlink()
-        e = dict(os.environ, PDK=env.PDK_NAME, KERF_PARAMS=str(params), KERF_GDS=str(gds), KERF_VARIANT=variant)
+        e = dict(os.environ, PDK=env.PDK_NAME, KERF_PARAMS=str(params), KERF_GDS=str(gds))
         cmd = [magic, "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)]
         p = subprocess.run(cmd, cwd=out_dir, env=e, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=1800)
         log = p.stdout + p.stderr
@@ -159,10 +165,66 @@ def _build(block: str, out_dir: Path, variant: str, design_root: Path | None, fo
         magic_drc = int(m.group(1)) if m else -1
         if any(d["kind"] == "spiral" for d in devs.values()):
             mark_spirals(gds)
+        set_ports(gds, block, script_ports(log, str(script)))
         keyfile.write_text(key + " " + json.dumps({"magic_drc": magic_drc}))
     bb = gds_bbox(gds, block)
     area = (bb[2] - bb[0]) * (bb[3] - bb[1]) * 1e-6
-    return LayoutBuild(block, gds, block, area, bb, magic_drc, cached, time.time() - t0, params, len(devs))
+    ports, problems = layout_ports(gds, block)
+    if problems:
+        raise KerfError(str(gds), problems[0])
+    return LayoutBuild(block, gds, block, area, bb, magic_drc, cached, time.time() - t0, params, len(devs), ports)
+
+
+# ---------------------------------------------------------------- the block's interface (port order)
+def script_ports(log: str, where: str) -> dict[int, str]:
+    """Magic's port indices as the layout script read them back from the drawn cell (`KERF_PORT <i> <name>`)."""
+    out: dict[int, str] = {}
+    for ln in log.splitlines():
+        if ln.startswith("KERF_PORT "):
+            toks = ln.split()
+            if len(toks) != 3 or not toks[1].isdigit():
+                raise KerfError(where, f"unreadable port line '{ln.strip()}' (KERF_PORT <index> <name>)")
+            i, name = int(toks[1]), toks[2]
+            if i in out and out[i] != name:
+                raise KerfError(where, f"Magic port index {i} is both {out[i]} and {name}")
+            out[i] = name
+    if not out:
+        raise KerfError(where, "the script printed no KERF_PORT line: the layout states no port order")
+    names = list(out.values())
+    dup = sorted({n for n in names if names.count(n) > 1})
+    if dup:
+        raise KerfError(where, f"pin {dup[0]} has two Magic port indices")
+    return out
+
+
+# every text of the top cell whose string is a port gets the port's index as property PORT_PROP; a port
+# with no text in the top cell is an error
+_SETPORTS = r"""
+import json, sys
+import klayout.db as db
+gds, cell, attr, ports = sys.argv[1], sys.argv[2], int(sys.argv[3]), json.loads(sys.argv[4])
+ly = db.Layout(); ly.read(gds)
+top = ly.cell(cell)
+if top is None:
+    raise SystemExit("no cell " + cell)
+index = {name: int(i) for i, name in ports.items()}
+seen = set()
+for li in ly.layer_indexes():
+    for s in top.shapes(li).each():
+        if s.is_text() and s.text.string in index:
+            s.set_property(attr, str(index[s.text.string]))
+            seen.add(s.text.string)
+missing = sorted(set(index) - seen)
+if missing:
+    raise SystemExit("port " + missing[0] + " has no text in the top cell " + cell)
+ly.write(gds)
+json.dump(sorted(seen), sys.stdout)
+"""
+
+
+def set_ports(gds: Path, cell: str, ports: dict[int, str]) -> list[str]:
+    """Write Magic's port indices into the GDS (in place): PORT_PROP on every top-cell text of each port."""
+    return _kpy(_SETPORTS, gds, cell, PORT_PROP, json.dumps({str(i): n for i, n in ports.items()}))
 
 
 # ---------------------------------------------------------------- sub-blocks of a hierarchical block

@@ -55,6 +55,7 @@ class LvsResult:
     seconds: float = 0.0
     notes: list[str] = field(default_factory=list)
     dummies: list["TiedDummy"] = field(default_factory=list)   # tied-off layout dummies added to the reference
+    ports: list[str] = field(default_factory=list)  # the layout's ports in the order it states (Magic port indices)
 
     def summary(self) -> str:
         head = f"LVS {self.cell}: {'PASS' if self.passed else 'FAIL'}"
@@ -402,15 +403,19 @@ def read_lvsdb(lvsdb: Path) -> dict:
     return json.loads(p.stdout)
 
 
-# Size tolerance of every matched device pair (MOS W and L, rppd w and l, cap_cmim w and l; um): layout and
-# schematic agree when they differ by at most SIZE_REL of the larger of the two, or by SIZE_ABS_UM (a
-# floor for rounding in the deck's database, far below the 0.005 um drawing grid).
-SIZE_REL = 1e-3
-SIZE_ABS_UM = 1e-4
+# Size tolerance of every matched device pair (MOS W and L, rppd w and l, cap_cmim w and l; um). It is the
+# kit deck's own: the deck sets no tolerance of its own for these parameters, so KLayout's netlist comparer
+# applies its default to every primary parameter (MOS W, L; rppd w, l; MIM area and perimeter): two values
+# agree when they differ by at most 1e-6 of their mean (KLayout, dbDeviceClass.cc, default_relative_tolerance).
+# The device line here uses the same rule and the same number, so it names exactly the device the deck
+# flags: a size 1.5e-6 off fails LVS, 0.5e-6 off passes (tests/test_layout*.py, damaged reference copies).
+# One drawing-grid step (0.005 um) on the largest device (400 um) is 1.25e-5: every mis-drawn size fails.
+SIZE_REL = 1e-6
 
 
-def _close(a: float, b: float, rel: float = SIZE_REL, absu: float = SIZE_ABS_UM) -> bool:
-    return abs(a - b) <= max(absu, rel * max(abs(a), abs(b)))
+def _close(a: float, b: float, rel: float = SIZE_REL) -> bool:
+    """a and b agree within `rel` of their mean (the rule of KLayout's netlist comparer)."""
+    return abs(a - b) <= rel * 0.5 * (abs(a) + abs(b))
 
 
 # Spiral parameters as the kit deck extracts them from the inductor device (custom_extractor.lvs,
@@ -483,8 +488,8 @@ def compare(db: dict, ref_devs: dict[str, dict], dummy_refs: set[str] = frozense
             continue
         keys = ("W", "L") if "W" in rp else ("w", "l")
         for k in keys:
-            if k in lp and k in rp and not _close(lp[k], rp[k], SIZE_REL, SIZE_ABS_UM):
-                problems.append(f"{k} layout {lp[k]:g} vs schematic {rp[k]:g}")
+            if k in lp and k in rp and not _close(lp[k], rp[k], SIZE_REL):
+                problems.append(f"{k} layout {lp[k]:.10g} vs schematic {rp[k]:.10g}")
         sd = ref_devs.get(ref) or {k.upper(): v for k, v in ref_devs.items()}.get(ref.upper())
         if sd and "ng" in sd:
             if d.get("fingers") != sd["ng"] * sd["m"]:
@@ -499,6 +504,95 @@ def compare(db: dict, ref_devs: dict[str, dict], dummy_refs: set[str] = frozense
         if name not in seen and name.upper() not in {s.upper() for s in seen if s}:
             mm.append(f"device {name}: not in the LVS cross-reference (merged or dropped by the deck)")
     return mm, ndev, nnet
+
+
+# ---------------------------------------------------------------- the block's interface (port order)
+# The kit deck pairs the top-level pins of layout and reference by name and net only, so the order of a
+# block's ports, by which every instance of the block in a parent connects, is compared here. The layout
+# states its order where it is drawn: each layout script makes its pin labels Magic ports with the index of
+# the pin in its own PORTS list (in the order of the block's symbol), and kerf.layout reads Magic's port
+# indices back from the drawn cell and writes each one into the GDS as a property of the pin's texts
+# (attribute PORT_PROP, value the index). The reference's order is its .subckt line. Both lists must be equal,
+# name by name and in order; each difference is a mismatch line naming the ports.
+PORT_PROP = 64                   # GDS property attribute of a pin text: the Magic port index of the pin
+
+_PORTS = r"""
+import json, sys
+import klayout.db as db
+ly = db.Layout(); ly.read(sys.argv[1])
+top = ly.cell(sys.argv[2])
+if top is None:
+    raise SystemExit("no cell " + sys.argv[2])
+attr = int(sys.argv[3])
+out = []
+for li in ly.layer_indexes():
+    for s in top.shapes(li).each():
+        if s.is_text() and s.property(attr) is not None:
+            out.append([s.text.string, str(s.property(attr))])
+json.dump(out, sys.stdout)
+"""
+
+
+def layout_ports(gds: Path, cell: str) -> tuple[list[str], list[str]]:
+    """The ports of `cell` in the order its layout states (pin texts carrying PORT_PROP, sorted by index),
+    and the problems found reading them (a text whose index is no integer, a name with two indices, an
+    index with two names, no port at all): (ports, problems)."""
+    p = subprocess.run([klayout_python(), "-c", _PORTS, str(gds), cell, str(PORT_PROP)],
+                       capture_output=True, text=True, timeout=300)
+    if p.returncode != 0:
+        tail = (p.stderr.strip().splitlines() or ["?"])[-1]
+        return [], [f"port order: the layout's pin texts could not be read ({gds.name}: {tail})"]
+    by_name: dict[str, set[int]] = {}
+    problems = []
+    for name, v in json.loads(p.stdout):
+        try:
+            by_name.setdefault(name, set()).add(int(v))
+        except ValueError:
+            problems.append(f"port order: pin text {name} carries port index '{v}', not an integer")
+    by_index: dict[int, set[str]] = {}
+    for name, idx in by_name.items():
+        if len(idx) > 1:
+            problems.append(f"port order: pin {name} carries two port indices ({', '.join(map(str, sorted(idx)))})")
+        for i in idx:
+            by_index.setdefault(i, set()).add(name)
+    for i, names in sorted(by_index.items()):
+        if len(names) > 1:
+            problems.append(f"port order: port index {i} is carried by {' and '.join(sorted(names))}")
+    if not by_name:
+        problems.append(f"port order: no pin text of {cell} in {gds.name} carries a port index "
+                        f"(GDS property {PORT_PROP}): the layout states no port order (build it with kerf.layout)")
+    return [n for i, names in sorted(by_index.items()) for n in sorted(names)], problems
+
+
+def subckt_line_ports(text: str, where: str = "netlist") -> list[str]:
+    """The ports of the first .subckt of a netlist, in order (continuation lines joined)."""
+    m = re.search(r"^\.subckt\s+\S+((?:[^\n]*)(?:\n\+[^\n]*)*)", text, re.M | re.I)
+    if not m:
+        raise KerfError(where, "no .subckt line in the reference netlist")
+    return [t for t in m.group(1).replace("\n+", " ").split() if "=" not in t]
+
+
+def port_order_problems(ref: list[str], lay: list[str], other: str = "the layout") -> list[str]:
+    """Mismatch lines between the reference's .subckt ports and `other`'s ports (the layout's, or an extracted
+    netlist's), name by name and in order."""
+    out = []
+    for p in ref:
+        if p not in lay:
+            out.append(f"port {p} (position {ref.index(p) + 1} of the schematic's .subckt line): not a port of {other}")
+    for p in lay:
+        if p not in ref:
+            out.append(f"port {p} (position {lay.index(p) + 1} of the ports of {other}): not in the schematic's .subckt line")
+    if len(set(lay)) != len(lay):
+        out.append(f"ports of {other} name a port twice: {' '.join(lay)}")
+    if out or ref == lay:
+        return out
+    diff = [i for i in range(len(ref)) if ref[i] != lay[i]]
+    if len(diff) == 2 and ref[diff[0]] == lay[diff[1]] and ref[diff[1]] == lay[diff[0]]:
+        i, j = diff
+        return [f"port order: {ref[i]} and {ref[j]} swapped (the schematic's .subckt line has {ref[i]} at position "
+                f"{i + 1} and {ref[j]} at {j + 1}; {other} has {lay[i]} at {i + 1} and {lay[j]} at {j + 1})"]
+    return [f"port order: the schematic's .subckt line ({' '.join(ref)}) and the ports of {other} ({' '.join(lay)}) "
+            f"differ at positions {', '.join(str(i + 1) for i in diff)}"]
 
 
 # ---------------------------------------------------------------- tied-off dummies
@@ -571,8 +665,10 @@ def _deck(gds: Path, cdl: Path, cell: str, run_dir: Path) -> tuple[str, str, flo
 
 def run_lvs(gds: Path, cell: str, sch: Path, run_dir: Path, design_root: Path | None = None,
             ground: str = "VSS", supplies: tuple[str, ...] = ("VDD",)) -> LvsResult:
-    """LVS of `cell` in `gds` against the xschem schematic `sch`; results in run_dir.
-    Tied-off dummies (all terminals on `ground` or one of `supplies`) are handled as described above."""
+    """LVS of `cell` in `gds` against `sch`; results in run_dir. `sch` is the block's xschem schematic
+    (`.sch`, netlisted here in LVS mode) or a reference netlist already written in that form (any other
+    file: a CDL of the block, or a copy of its xschem LVS netlist). Tied-off dummies (all terminals on
+    `ground` or one of `supplies`) are handled as described above; the port order as described there."""
     env.setup()
     gds = Path(gds).resolve()
     if not gds.is_file():
@@ -582,7 +678,16 @@ def run_lvs(gds: Path, cell: str, sch: Path, run_dir: Path, design_root: Path | 
         import shutil
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
-    text = lvs_netlist(sch, run_dir / "xschem", design_root)
+    sch = Path(sch)
+    if sch.suffix == ".sch":
+        text = lvs_netlist(sch, run_dir / "xschem", design_root)
+    elif sch.is_file():
+        text = sch.read_text()
+        if not re.search(r"^\.subckt\s+" + re.escape(cell) + r"\b", text, re.M | re.I):
+            raise KerfError(str(sch), f"the reference netlist has no .subckt {cell}")
+    else:
+        raise KerfError(str(sch), "reference netlist not found")
+    ref_ports = subckt_line_ports(text, str(sch))
     flat_from = hierarchical_calls(text)
     if flat_from:
         text = flatten_cdl(text, str(sch))
@@ -608,9 +713,10 @@ def run_lvs(gds: Path, cell: str, sch: Path, run_dir: Path, design_root: Path | 
             status, log, dt2 = _deck(gds, cdl, cell, run_dir)
             (run_dir / "run_lvs.stdout").write_text(log)
             dt += dt2
-    notes = [f"reference: xschem LVS netlist of {Path(sch).name} (rppd substrate '{SUB_NET}' on {ground}, "
+    notes = [f"reference: {'xschem LVS netlist of ' if sch.suffix == '.sch' else 'netlist '}{sch.name} (rppd substrate '{SUB_NET}' on {ground}, "
              "rppd value expression written as 0: the deck compares w and l, not the value)",
-             "compared: deck cross-reference (nets, pins, devices) + W/L, w/l and gate fingers per device pair"]
+             "compared: deck cross-reference (nets, pins, devices) + W/L, w/l and gate fingers per device pair "
+             f"(within {SIZE_REL:g} of their mean, the deck's own rule) + the port order"]
     if flat_from:
         notes.append(f"hierarchy: the schematic's block instances ({', '.join(flat_from)}) flattened into the reference "
                      f"(device paths <instance>{HIER_SEP}<name>); the deck flattens the layout's block cells (align), "
@@ -628,9 +734,13 @@ def run_lvs(gds: Path, cell: str, sch: Path, run_dir: Path, design_root: Path | 
                          run_dir=run_dir, seconds=dt, notes=notes, dummies=dummies)
     db = read_lvsdb(lvsdb)
     mm, ndev, nnet = compare(db, ref_devs, {f"KERF_DUMMY{i}" for i in range(1, len(dummies) + 1)})
+    lay_ports, port_problems = layout_ports(gds, cell)
+    mm += port_problems + ([] if port_problems else port_order_problems(ref_ports, lay_ports))
+    notes.append(f"ports in order: reference .subckt line {' '.join(ref_ports)}; layout (Magic port indices) "
+                 f"{' '.join(lay_ports) or '(none)'}")
     if status and status != "PASS" and not mm:
         mm.append(f"the deck reports Status {status} but the cross-reference shows no mismatch (see {run_dir})")
-    return LvsResult(not mm, cell, mm, ndev, nnet, status, run_dir, dt, notes, dummies)
+    return LvsResult(not mm, cell, mm, ndev, nnet, status, run_dir, dt, notes, dummies, lay_ports)
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -20,8 +20,8 @@ Flow (outputs in git-ignored build/pex/<block>/, cached by the hash of the GDS a
      extresist all; ext2spice lvs; ext2spice cthresh 0; ext2spice extresist on; ext2spice -o rc.spice;
   4. every capacitor of rc.spice is replaced by the capacitances of Magic's <block>.ext, substrate and
      coupling (kerf.pexrc.rebuild_caps; extresist's own are wrong, see there), then
-     rc.spice is rewritten as `.subckt <block> <pins>` with the pins and their order of the schematic's
-     subcircuit (xschem), the markers and every parasitic on their islands removed, and each spiral as
+     rc.spice is rewritten as `.subckt <block> <ports>` with the ports in the order the layout states (Magic
+     port indices, written into the GDS by kerf.layout; check() compares them with the schematic's), the markers and every parasitic on their islands removed, and each spiral as
      our lumped model `X<inst> <net at LA> <net at LB> <SUB pin> <spirals.yaml name>` (hand/spiral.py,
      included by the engine's models_include). Then it is checked against the schematic (check()):
      pins present, MOS (W, L, fingers per device), rppd (w, l), cap_cmim (w, l), every spiral present,
@@ -256,12 +256,11 @@ def _hash(*parts) -> str:
     return h.hexdigest()[:16]
 
 
-def out_dir_for(block: str, design_root: Path | None = None, variant: str = "") -> Path:
+def out_dir_for(block: str, design_root: Path | None = None) -> Path:
     root = Path(design_root).resolve() if design_root else DESIGN
-    tag = "-" + re.sub(r"[^A-Za-z0-9_.-]+", "_", variant) if variant else ""
     if root == DESIGN.resolve():
-        return BUILD / f"{block}{tag}"
-    return BUILD / f"{block}-{_hash(str(root))[:8]}{tag}"
+        return BUILD / block
+    return BUILD / f"{block}-{_hash(str(root))[:8]}"
 
 
 def schematic(block: str, design_root: Path | None = None, out_dir: Path | None = None) -> tuple[list[str], dict, str]:
@@ -281,35 +280,35 @@ def schematic(block: str, design_root: Path | None = None, out_dir: Path | None 
     return pins, parse_cdl(text, str(sch), spirals), text
 
 
-def extract(block: str, design_root: Path | None = None, force: bool = False, variant: str = "") -> PexResult:
-    """Extract the block's layout into build/pex/<block>/<block>.pex.spice (cached) and check it.
-    `variant`: a planted-fault layout (kerf.layout's KERF_VARIANT, tests only), in build/pex/<block>-<variant>/."""
+def extract(block: str, design_root: Path | None = None, force: bool = False) -> PexResult:
+    """Extract the block's layout into build/pex/<block>/<block>.pex.spice (cached) and check it. A copy of
+    design/ (design_root, e.g. a planted fault's) is extracted into build/pex/<block>-<hash of its path>/."""
     import fcntl
 
-    out = out_dir_for(block, design_root, variant)
+    out = out_dir_for(block, design_root)
     out.mkdir(parents=True, exist_ok=True)
     with open(out / ".lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
-        return _extract(block, design_root, out, force, variant)
+        return _extract(block, design_root, out, force)
 
 
-def _extract(block: str, design_root: Path | None, out: Path, force: bool, variant: str = "") -> PexResult:
+def _extract(block: str, design_root: Path | None, out: Path, force: bool) -> PexResult:
     from kerf import layout
     from kerf.lvs import klayout_python
 
     env.setup()
     root = Path(design_root) if design_root else DESIGN
     if root.resolve() == DESIGN.resolve():
-        lb = layout.build(block, variant=variant)
+        lb = layout.build(block)
     else:                               # a planted copy of design/: its own layout build beside the extraction
-        lb = layout.build(block, out_dir=out / "layout", design_root=root, variant=variant)
+        lb = layout.build(block, out_dir=out / "layout", design_root=root)
     gds = lb.gds
     pins, devs, _ = schematic(block, design_root, out)
     magic = env.require_tool("magic")
     rc = layout.magicrc()
     final = out / f"{block}.pex.spice"
     keyfile = out / f"{block}.pex.key"
-    key = _hash(VERSION, gds.read_bytes(), json.dumps([pins, devs], sort_keys=True), _PREP, _TCL,
+    key = _hash(VERSION, gds.read_bytes(), json.dumps([pins, lb.ports, devs], sort_keys=True), _PREP, _TCL,
                 (Path(__file__).parent / "pexrc.py").read_bytes(),
                 magic, os.stat(magic).st_mtime_ns, rc, os.stat(rc).st_mtime_ns)
     if not force and final.is_file() and keyfile.is_file():
@@ -343,7 +342,9 @@ def _extract(block: str, design_root: Path | None, out: Path, force: bool, varia
             else f"exit {p.returncode}"
         raise KerfError(str(out / "magic.log"), f"Magic extraction of {block} {why}: {' '.join(tail)}")
     seconds = time.time() - t0
-    text, spirals, stats = assemble(raw.read_text(), block, pins, devs, prep["spirals"], where=str(raw),
+    # the subcircuit's ports in the order the layout states (Magic port indices, kerf.layout); check() then
+    # compares them with the schematic's, name by name and in order
+    text, spirals, stats = assemble(raw.read_text(), block, lb.ports, devs, prep["spirals"], where=str(raw),
                                     ext=(out / f"{lb.cell}.ext").read_text(),
                                     res_ext=(out / f"{lb.cell}.res.ext").read_text()
                                     if (out / f"{lb.cell}.res.ext").is_file() else "")
@@ -438,7 +439,7 @@ def assemble(raw: str, block: str, pins: list[str], devs: dict, prep_spirals: li
             dc.update(t for t in toks[1:-1] if "=" not in t)
     stats = {"floating_nodes": 0, "floating_c": 0, "floating_c_ff": 0.0}
     floating = set()
-    out = [f"* pins as the schematic's subcircuit; spirals as hand/spiral.py models between the extracted nets;",
+    out = [f"* ports in the order the layout states (Magic port indices); spirals as hand/spiral.py models between the extracted nets;",
            f"* MOS with pre_layout=0 (the kit models' post-layout setting: overlap parasitics come from extraction)",
            f".subckt {block} {' '.join(pins)}"]
     body_out = []
@@ -621,9 +622,9 @@ def check(path: Path, block: str, pins: list[str], devs: dict,
     where = str(path)
     x = parse(path, block)
     if x.pins != pins:
-        missing = [p for p in pins if p not in x.pins]
-        what = f"pin {missing[0]} is missing" if missing else f"pins {x.pins} differ from the schematic's {pins} (order)"
-        raise KerfError(where, f"{what}: the subcircuit must have the pins of {block}.sym in xschem's order {pins}")
+        from kerf.lvs import port_order_problems
+        what = (port_order_problems(pins, x.pins, "the extracted netlist") or ["pins differ"])[0]
+        raise KerfError(where, f"{what}: the subcircuit must have the pins of {block}.sym in xschem's order {' '.join(pins)}")
     for p in pins:
         if p not in x.nodes:
             raise KerfError(where, f"pin {p} is connected to nothing in the extracted netlist (its label is not on the layout?)")
@@ -729,13 +730,13 @@ VIEWS = ("sch", "pex", "pexfull")
 SOLVER = ".options klu"     # the extracted views' decks: KLU factors the RC meshes about 3x faster than SPARSE
 
 
-def reduced(block: str, design_root: Path | None = None, variant: str = "") -> tuple[Path, dict]:
+def reduced(block: str, design_root: Path | None = None) -> tuple[Path, dict]:
     """The block's extracted netlist reduced for simulation (cached beside it): path and counts."""
     import fcntl
 
     from kerf import pexrc
 
-    pex = extract(block, design_root, variant=variant)
+    pex = extract(block, design_root)
     out = pex.netlist.with_name(f"{block}.pex.red.spice")
     meta = out.with_suffix(".json")
     key = _hash(pex.text, (Path(__file__).parent / "pexrc.py").read_bytes())
@@ -753,8 +754,7 @@ def reduced(block: str, design_root: Path | None = None, variant: str = "") -> t
     return out, stats
 
 
-def use_view(netlist: str, block: str, view: str, design_root: Path | None = None, where: str = "netlist",
-             variant: str = "") -> str:
+def use_view(netlist: str, block: str, view: str, design_root: Path | None = None, where: str = "netlist") -> str:
     """A bench netlist with its block's subcircuit from the given view: 'sch' returns it unchanged,
     'pex' (reduced) and 'pexfull' replace xschem's `.subckt <block> ... .ends` with the extracted one
     (inline, so the deck text and the run cache's hash differ between the views)."""
@@ -766,9 +766,9 @@ def use_view(netlist: str, block: str, view: str, design_root: Path | None = Non
     if not rx.search(netlist):
         raise KerfError(where, f"the bench has no '.subckt {block}' to replace with the extracted view")
     if view == "pexfull":
-        path = extract(block, design_root, variant=variant).netlist
+        path = extract(block, design_root).netlist
     else:
-        path, _ = reduced(block, design_root, variant)
+        path, _ = reduced(block, design_root)
     sub = path.read_text()
     return rx.sub(lambda _m: f"* ---- {block}: extracted view '{view}' ({path})\n" + sub, netlist, count=1)
 

@@ -1,9 +1,11 @@
 """Every layout gate at its limit: for each check a case just past its limit, which must fail, and one just
 inside it, which must pass, so that loosening a limit (or dropping a condition) makes a test fail.
 
-- LVS size comparison (kerf.lvs.compare, SIZE_REL): MOS W and L, rppd w and l, on a synthetic LVS database of
-  the shape read_lvsdb returns, each side; and the attenuator with one device drawn one grid step past the
-  tolerance (Tcl variant of the real layout).
+- LVS size comparison (kerf.lvs.compare, SIZE_REL, the kit deck's own 1e-6 of the mean): MOS W and L, rppd w
+  and l, on a synthetic LVS database of the shape read_lvsdb returns, each side; the same edge on the real
+  deck is in each block's layout tests (its LVS reference damaged just past and just inside); and the
+  attenuator with one device drawn the smallest step the generator can draw off its size (a patch of
+  tests/faults/ applied to a copy of design/).
 - Spiral comparison (kerf.lvs.spiral_problems, SPIRAL_REL, SPIRAL_S_REL, turns exact): width, outer diameter,
   space and turns, each side.
 - Guard rings (kerf.layout.guard_ring_check): the attenuator's leg P ring without its contacts, without its
@@ -20,6 +22,7 @@ from __future__ import annotations
 
 import pytest
 
+import damage
 from kerf import layout, lvs
 
 BLOCK = "attenuator"
@@ -31,9 +34,10 @@ SIDES = [+1, -1]                # layout larger / smaller than the reference
 
 
 def test_gate_limits_are_the_stated_ones():
-    # the limits as agreed: W/L 0.1 %, spiral width and outer diameter 0.5 %, spiral space 5 % (the kit
-    # deck's own), turns exact, at most 2 um of guard ring without a contact
-    assert lvs.SIZE_REL == 1e-3 and lvs.SIZE_ABS_UM == 1e-4
+    # the limits as agreed: W/L 1e-6 of the mean (the kit deck's own, KLayout's default: a tolerance of ours
+    # looser than it would never act), spiral width and outer diameter 0.5 %, spiral space 5 % (the kit deck's
+    # own), turns exact, at most 2 um of guard ring without a contact
+    assert lvs.SIZE_REL == 1e-6 and not hasattr(lvs, "SIZE_ABS_UM")
     assert lvs.SPIRAL_REL == 0.005 and lvs.SPIRAL_S_REL == 0.05
     assert layout.RING_CONT_GAP_UM == 2.0
 
@@ -82,9 +86,8 @@ def _drawn(make, key: str, value: float):
 @pytest.mark.parametrize("make, key, ref, head", SIZE_CASES, ids=[f"{c[0].__name__[1:]}-{c[1]}" for c in SIZE_CASES])
 def test_size_just_past_the_tolerance_is_a_mismatch(make, key, ref, head, side):
     v = ref * (1 + side * OVER * lvs.SIZE_REL)
-    assert abs(v - ref) > lvs.SIZE_ABS_UM        # the relative limit is the one tested, not the absolute floor
     mm, ndev, nnet = lvs.compare(*_drawn(make, key, v))
-    assert mm == [f"{head}{key} layout {v:g} vs schematic {ref:g}"]
+    assert mm == [f"{head}{key} layout {v:.10g} vs schematic {ref:.10g}"]
     assert (ndev, nnet) == (0, 1)
 
 
@@ -92,7 +95,6 @@ def test_size_just_past_the_tolerance_is_a_mismatch(make, key, ref, head, side):
 @pytest.mark.parametrize("make, key, ref, head", SIZE_CASES, ids=[f"{c[0].__name__[1:]}-{c[1]}" for c in SIZE_CASES])
 def test_size_just_inside_the_tolerance_matches(make, key, ref, head, side):
     v = ref * (1 + side * UNDER * lvs.SIZE_REL)
-    assert abs(v - ref) > lvs.SIZE_ABS_UM
     mm, ndev, nnet = lvs.compare(*_drawn(make, key, v))
     assert mm == [] and (ndev, nnet) == (1, 1)
 
@@ -106,20 +108,19 @@ def test_exact_sizes_match():
 # The attenuator's switches are drawn by the kit generator with a per-finger width w/ng = 5 um. Magic's
 # grid is 0.005 um, but the generator centres every finger on its origin, so the drawn finger width moves
 # in steps of 0.01 um: asked for w=400.4 (5.005 per finger) it draws 400.8. The smallest mis-size the grid
-# allows is therefore one such step, 80 x 0.01 = 0.8 um = 0.2 % of MB1N's 400 um, past the 0.1 % tolerance.
-# An rppd's width is centred too (edges at +-w/2 on the 0.005 grid): steps of 0.01 um, 0.05 % of RS0P's
-# 20 um (asked for 20.005 it draws 20.01); 20.03 um (0.15 %) is the first step past 0.1 % (20.02 is exactly
-# 0.1 %). The kit deck's own comparison flags the nets around any mis-sized device (even RS0P at 20.01 um,
-# 0.05 %), so a failed LVS alone proves nothing about our tolerance: the device line is ours and is tested.
-@pytest.mark.parametrize("device, key, drawn, schematic, step", [
-    ("MB1N", "W", 400.8, 400.0, 80 * 0.01),      # 80 fingers, 0.01 um each
-    ("RS0P", "w", 20.03, 20.0, 0.01),
+# allows is therefore one such step, 80 x 0.01 = 0.8 um = 0.2 % of MB1N's 400 um. An rppd's width is centred
+# too (edges at +-w/2 on the 0.005 grid): steps of 0.01 um, 0.05 % of RS0P's 20 um. Both are far past the
+# tolerance (1e-6): a layout cannot be drawn inside it and off its size. Each fault is a patch of
+# tests/faults/ applied to a copy of design/; the device line must name the device and both sizes.
+@pytest.mark.parametrize("fault, device, key, drawn, schematic, step", [
+    ("attenuator_mb1n_one_step_wide.patch", "MB1N", "W", 400.8, 400.0, 80 * 0.01),      # 80 fingers, 0.01 um each
+    ("attenuator_rs0p_one_step_wide.patch", "RS0P", "w", 20.01, 20.0, 0.01),
 ])
-def test_real_layout_one_grid_step_past_the_size_tolerance_fails_lvs(device, key, drawn, schematic, step, tmp_path):
-    # just past the tolerance: one grid step less would be within it
-    assert (drawn - step) / schematic - 1 <= lvs.SIZE_REL + 1e-12 < drawn / schematic - 1
-    expect = f"{key} layout {drawn:g} vs schematic {schematic:g}"
-    b = layout.build(BLOCK, out_dir=tmp_path / "build", variant=f"set:{device}:{key.lower()}={drawn:g}")
+def test_real_layout_one_grid_step_off_fails_lvs(fault, device, key, drawn, schematic, step, tmp_path):
+    # deliberate test bug (tests/faults/<fault>): the device drawn one step of the generator's grid wide
+    assert drawn - schematic == pytest.approx(step) and step / schematic > lvs.SIZE_REL
+    expect = f"{key} layout {drawn:.10g} vs schematic {schematic:.10g}"
+    b = damage.patched_build(BLOCK, fault, tmp_path)
     assert b.magic_drc == 0
     r = lvs.run_lvs(b.gds, BLOCK, SCH, tmp_path / "lvs")
     assert not r.passed

@@ -1,7 +1,9 @@
 """The attenuator layout: built by Magic from design/attenuator/layout/attenuator.tcl, checked with the
 kit's KLayout DRC (full deck minus density) and LVS against the xschem schematic, plus the guard-ring
-check; and planted faults made by each test from the real layout (GDS edits in a temporary folder, or
-a variant flag of the same Tcl script), each of which must make its check fail."""
+check; planted faults made by each test on copies (GDS edits in a temporary folder, or a patch of
+tests/faults/ applied to a copy of design/), each of which must make its check fail; and the block's LVS
+reference damaged in a copy (one device's size just past / just inside the tolerance, two ports swapped),
+which LVS alone must catch: the GDS is the block's own, whose DRC is clean in this module."""
 
 from __future__ import annotations
 
@@ -11,6 +13,7 @@ from pathlib import Path
 
 import pytest
 
+import damage
 from kerf import drc, layout, lvs
 from kerf.errors import KerfError
 
@@ -97,9 +100,16 @@ def test_lvs_clean(built, tmp_path):
     assert r.status_line == "PASS"
 
 
+@pytest.fixture(scope="module")
+def drc_clean(built, tmp_path_factory):
+    """The kit's full DRC deck on the built GDS, once per module: (result, sha256 of the GDS it checked)."""
+    digest = damage.sha256(built.gds)
+    return drc.run_drc(built.gds, built.cell, tmp_path_factory.mktemp("drc") / "run"), digest
+
+
 @pytest.mark.slow
-def test_drc_clean_with_the_full_deck(built, tmp_path):
-    r = drc.run_drc(built.gds, built.cell, tmp_path / "drc")
+def test_drc_clean_with_the_full_deck(drc_clean):
+    r, _ = drc_clean
     assert r.passed, r.summary()
     assert r.total == 0 and not r.reason
     assert r.rules_checked > 500
@@ -188,12 +198,13 @@ def test_fault_c_open_inp_fails_lvs(built, texts, tmp_path):
     assert any("INP" in m for m in r.mismatches), r.summary()
 
 
-@pytest.mark.parametrize("variant, device, expect", [
-    ("set:RA0P:l=3.2", "RA0P", "l layout 3.2 vs schematic 2.8"),      # a shunt rppd drawn longer
-    ("set:MB1N:w=392", "MB1N", "W layout 392 vs schematic 400"),      # a bypass switch drawn narrower
+@pytest.mark.parametrize("fault, device, expect", [
+    ("attenuator_ra0p_drawn_longer.patch", "RA0P", "l layout 3.2 vs schematic 2.8"),      # a shunt rppd drawn longer
+    ("attenuator_mb1n_drawn_narrower.patch", "MB1N", "W layout 392 vs schematic 400"),    # a bypass switch drawn narrower
 ])
-def test_fault_d_missized_device_fails_lvs(variant, device, expect, tmp_path):
-    b = layout.build(BLOCK, out_dir=tmp_path / "build", variant=variant)
+def test_fault_d_missized_device_fails_lvs(fault, device, expect, tmp_path):
+    # deliberate test bug (tests/faults/<fault>): one device drawn at another size than the schematic's
+    b = damage.patched_build(BLOCK, fault, tmp_path)
     assert b.magic_drc == 0                    # only the size changed
     r = _lvs(b.gds, tmp_path / "lvs")
     assert not r.passed
@@ -202,8 +213,9 @@ def test_fault_d_missized_device_fails_lvs(variant, device, expect, tmp_path):
 
 
 def test_fault_d_finger_count_is_compared(tmp_path):
-    # same total W, other finger count: the deck alone passes this, the finger comparison does not
-    b = layout.build(BLOCK, out_dir=tmp_path / "build", variant="set:MC2P:ng=40")
+    # deliberate test bug (tests/faults/attenuator_mc2p_fewer_fingers.patch): same total W, other finger
+    # count: the deck alone passes this, the finger comparison does not
+    b = damage.patched_build(BLOCK, "attenuator_mc2p_fewer_fingers.patch", tmp_path)
     r = _lvs(b.gds, tmp_path / "lvs")
     assert not r.passed
     assert r.status_line == "PASS"           # the deck's own verdict misses it
@@ -236,11 +248,72 @@ def test_fault_e_broken_guard_ring_fails_ring_check(built, tmp_path):
     assert not r.passed and len(r.unringed) == 1
 
 
-def test_fault_e_script_variant_without_ring(tmp_path):
-    b = layout.build(BLOCK, out_dir=tmp_path / "build", variant="noring_N")
+def test_fault_e_script_drawn_without_ring(tmp_path):
+    # deliberate test bug (tests/faults/attenuator_leg_n_without_ring.patch): leg N drawn without its p+ ring
+    b = damage.patched_build(BLOCK, "attenuator_leg_n_without_ring.patch", tmp_path)
     r = layout.guard_ring_check(b.gds, b.cell)
     assert not r.passed
     assert len(r.unringed) == 1 and r.unringed[0]["bbox_um"][3] < 0     # leg N
+
+
+# ---------------------------------------------------------------- the LVS reference damaged in a copy
+# The block's own GDS against a copy of its LVS reference netlist, damaged two ways; the undamaged copy must
+# pass. The size damage is on an rppd (the attenuator's kinds: nmos, pmos, rppd; the other blocks' tests
+# damage other kinds), on both sides of the tolerance.
+RESIZED = ("RRS0P", "w")        # series resistor RS0P of the 0 dB section, w = 20 um
+
+
+@pytest.fixture(scope="module")
+def reference(tmp_path_factory):
+    return damage.reference_copy(BLOCK, tmp_path_factory.mktemp("ref"))
+
+
+def test_undamaged_reference_copy_passes_lvs(built, reference, tmp_path):
+    r = _lvs_ref(built, reference, tmp_path)
+    assert r.passed, r.summary()
+    assert r.devices == 56 and r.ports == built.ports == lvs.subckt_line_ports(reference.read_text())
+
+
+def _lvs_ref(built, ref: Path, tmp_path: Path) -> lvs.LvsResult:
+    return lvs.run_lvs(built.gds, BLOCK, ref, tmp_path / "lvs")
+
+
+@pytest.mark.parametrize("side", [+1, -1], ids=["larger", "smaller"])
+def test_reference_size_just_past_the_tolerance_fails_lvs(built, reference, side, tmp_path):
+    dev, key = RESIZED
+    old, new = damage.resized(reference, tmp_path / "ref.spice", BLOCK, dev, key, 1 + side * damage.PAST * lvs.SIZE_REL)
+    r = _lvs_ref(built, tmp_path / "ref.spice", tmp_path)
+    assert not r.passed
+    line = [m for m in r.mismatches if m.startswith(f"device {dev[1:]} ")]
+    assert len(line) == 1 and line[0].endswith(f"{key} layout {old:.10g} vs schematic {new:.10g}"), r.summary()
+
+
+@pytest.mark.parametrize("side", [+1, -1], ids=["larger", "smaller"])
+def test_reference_size_just_inside_the_tolerance_passes_lvs(built, reference, side, tmp_path):
+    dev, key = RESIZED
+    old, new = damage.resized(reference, tmp_path / "ref.spice", BLOCK, dev, key, 1 + side * damage.INSIDE * lvs.SIZE_REL)
+    assert new != old
+    r = _lvs_ref(built, tmp_path / "ref.spice", tmp_path)
+    assert r.passed, r.summary()
+
+
+def test_reference_with_inp_inn_swapped_fails_lvs(built, reference, tmp_path):
+    # the P and N inputs of the differential pair: the swap that the block's symmetry would hide
+    ports = damage.swapped(reference, tmp_path / "ref.spice", BLOCK, "INP", "INN")
+    r = _lvs_ref(built, tmp_path / "ref.spice", tmp_path)
+    assert not r.passed
+    assert r.mismatches == [m for m in r.mismatches if m.startswith("port order: ")] and len(r.mismatches) == 1, r.summary()
+    assert r.mismatches[0].startswith("port order: INN and INP swapped"), r.summary()
+    assert r.status_line == "PASS"          # the deck pairs pins by name: its own verdict misses the swap
+    assert ports.index("INN") < ports.index("INP")
+
+
+@pytest.mark.slow
+def test_damaged_references_are_checked_against_the_drc_clean_gds(built, drc_clean):
+    # the damage is in the reference alone: the GDS of the cases above is the one the full DRC deck passed
+    r, digest = drc_clean
+    assert r.passed and r.total == 0, r.summary()
+    assert damage.sha256(built.gds) == digest
 
 
 # ---------------------------------------------------------------- the runners never pass by default

@@ -203,7 +203,21 @@ def _rejects(path: Path, block: str, reference, match: str) -> str:
 def test_planted_missing_pin_is_rejected(tmp_path, extracted, reference):
     p = _planted(tmp_path, extracted, "driver", lambda t: t.replace(".subckt driver VDD VSS RFIN RFOUT IBIAS",
                                                                      ".subckt driver VDD VSS RFIN RFOUT"))
-    _rejects(p, "driver", reference, "pin IBIAS is missing")
+    _rejects(p, "driver", reference, r"port IBIAS \(position 5 of the schematic's .subckt line\): not a port of the extracted netlist")
+
+
+@pytest.mark.parametrize("block, a, b", [("driver", "RFIN", "RFOUT"), ("attenuator", "INP", "INN")])
+def test_planted_swapped_pins_are_rejected(tmp_path, extracted, reference, block, a, b):
+    # two pins swapped in the extracted netlist's .subckt line (every pin still there): a check that compared
+    # the pins as a set, or sorted, would pass this
+    pins = reference[block][0]
+    head = f".subckt {block} {' '.join(pins)}"
+    swapped = [b if p == a else a if p == b else p for p in pins]
+    assert head in extracted[block].text
+    p = _planted(tmp_path, extracted, block, lambda t: t.replace(head, f".subckt {block} {' '.join(swapped)}"))
+    msg = _rejects(p, block, reference, f"port order: {a} and {b} swapped")
+    assert sorted(swapped) == sorted(pins)
+    assert f"{a} at position {pins.index(a) + 1}" in msg
 
 
 def test_planted_dropped_spiral_is_rejected(tmp_path, extracted, reference):

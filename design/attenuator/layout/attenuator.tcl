@@ -9,7 +9,6 @@
 #                 one "set DEV(<name>) {kind .. w .. l .. ng .. m .. nets {..}}" per device
 #                 (w, l in um; w of a MOS is the total width). No size is typed in this script.
 #   KERF_GDS      output GDS path
-#   KERF_VARIANT  optional, planted-fault builds only (see below); empty for the real block
 #
 # Devices come only from the kit's generators (magic::gencell_makecell sg13g2::...); everything else
 # (stripes, vias, rails, buses, rings, taps, labels) is drawn here.
@@ -33,29 +32,21 @@
 #    own Via2 capacity was one cut).
 
 # ------------------------------------------------------------------ inputs
-foreach v {KERF_PARAMS KERF_GDS KERF_VARIANT} {
+foreach v {KERF_PARAMS KERF_GDS} {
     if {![info exists $v]} {
-        if {[info exists ::env($v)]} { set $v $::env($v) } elseif {$v eq "KERF_VARIANT"} { set $v "" } else {
+        if {[info exists ::env($v)]} { set $v $::env($v) } else {
             puts stderr "attenuator.tcl: $v is not set (environment or Tcl variable)"; quit -noprompt
         }
     }
 }
 source $KERF_PARAMS
 
-# Planted-fault variants (tests only; empty for the real block), comma separated:
-#   noring_P | noring_N | noring_C     leave out that group's p+ guard ring (its metal stays)
-#   set:<device>:<key>=<value>         draw one device with another size than the schematic's
-set VARIANTS [split $KERF_VARIANT ,]
-proc variant {v} { return [expr {[lsearch -exact $::VARIANTS $v] >= 0}] }
-foreach v $VARIANTS {
-    if {[regexp {^set:([A-Za-z0-9_]+):([a-z]+)=([0-9.eE+-]+)$} $v -> dn key val]} {
-        if {![info exists DEV($dn)]} { puts stderr "attenuator.tcl: variant $v: no device $dn"; quit -noprompt }
-        dict set DEV($dn) $key $val
-        puts "KERF_VARIANT $dn $key=$val"
-    } elseif {![regexp {^noring_[PNC]$} $v]} {
-        puts stderr "attenuator.tcl: unknown variant $v"; quit -noprompt
-    }
-}
+# ------------------------------------------------------------------ the block's interface
+# The ports in the order of attenuator.sym (the block's subcircuit line). PIN makes each pin label a Magic
+# port whose index is the pin's place in this list; at the end the indices are read back from the drawn
+# cell (KERF_PORT lines), kerf.layout writes them into the GDS, and LVS compares that order with the
+# schematic's.
+set PORTS {VDD VSS INP INN OUTP OUTN B0 B1 B2}
 
 proc die {msg} { puts stderr "attenuator.tcl: $msg"; quit -noprompt }
 proc devp {name key} {
@@ -96,10 +87,12 @@ proc VIA {n x1 y1 x2 y2} {
 # a pin: label on metal that is drawn in this cell
 proc PIN {name layer x y} {
     global S
+    set i [lsearch -exact $::PORTS $name]
+    if {$i < 0} { die "pin $name is not in PORTS" }
     set yy [g [expr {$S * $y}]]; set xx [g $x]
     box $xx $yy $xx $yy
     label $name c $layer
-    port make
+    port make [expr {$i + 1}]
 }
 # p+ substrate ring (Activ + pSD + Cont + Metal1), outer corners x1,y1 x2,y2, side width wd
 proc PRING {x1 y1 x2 y2 wd} {
@@ -439,17 +432,9 @@ proc draw_leg {leg sign X0} {
     set rva [expr {$yB1 + 0.8}]
     set yring1 [expr {$rva + $RINGTOP}]
     set rvb $yring1
-    if {![variant noring_$leg]} {
-        PRING $X0 $yring0 $XR $yring1 $RING
-        R psd [expr {$X0 + $RING}] $rva [expr {$XR - $RING}] [expr {$yring1 - $RING}]
-        R m1 [expr {$X0 + $RING}] $rva [expr {$XR - $RING}] [expr {$yring1 - $RING}]
-    } else {
-        # without the p+ ring, keep the VSS metal path so only the ring is missing
-        R m1 $X0 $rva $XR $yring1
-        R m1 $X0 $yring0 [expr {$X0 + $RING}] $yring1
-        R m1 [expr {$XR - $RING}] $yring0 $XR $yring1
-        R m1 $X0 $yring0 $XR [expr {$yring0 + $RING}]
-    }
+    PRING $X0 $yring0 $XR $yring1 $RING
+    R psd [expr {$X0 + $RING}] $rva [expr {$XR - $RING}] [expr {$yring1 - $RING}]
+    R m1 [expr {$X0 + $RING}] $rva [expr {$XR - $RING}] [expr {$yring1 - $RING}]
     foreach lay {m2 m3 m4} { R $lay $X0 $rva $XR $rvb }
     set seg 8.0
     set j 0
@@ -573,17 +558,9 @@ proc draw_control {xleft} {
     PIN VDD m2 [expr {$xleft + 0.4}] 4.05
     # p+ ring around the control group (VSS)
     set xr [expr {$xmax + 3.0}]
-    if {![variant noring_C]} {
-        PRING $xleft $ring0 $xr $ring1 0.6
-    } else {
-        PRING_METAL $xleft $ring0 $xr $ring1 0.6
-    }
+    PRING $xleft $ring0 $xr $ring1 0.6
     PIN VSS m1 [expr {$xleft + 0.3}] 0.0
     return [dict create xr $xr bus_x $bus_x ring0 $ring0 ring1 $ring1]
-}
-proc PRING_METAL {x1 y1 x2 y2 wd} {
-    R m1 $x1 $y1 $x2 [expr {$y1 + $wd}]; R m1 $x1 [expr {$y2 - $wd}] $x2 $y2
-    R m1 $x1 $y1 [expr {$x1 + $wd}] $y2; R m1 [expr {$x2 - $wd}] $y1 $x2 $y2
 }
 
 # ------------------------------------------------------------------ the block
@@ -646,6 +623,9 @@ set errs [drc listall why]
 set nerr 0
 foreach {why boxes} $errs { incr nerr [llength $boxes]; puts "MAGIC_DRC $why : [llength $boxes]" }
 puts "MAGIC_DRC_TOTAL $nerr"
+# the block's interface as drawn: Magic's port indices, read back from the cell
+select top cell
+for {set i [port first]} {$i >= 0} {set i [port $i next]} { puts "KERF_PORT $i [port $i name]" }
 gds write $KERF_GDS
 puts "KERF_GDS_WRITTEN $KERF_GDS"
 quit -noprompt
