@@ -13,7 +13,16 @@ circuit/net/pin/device pair of the cross-reference must be a match. On top of th
 comparison, each matched device pair is compared here for W and L (MOS), w and l (rppd), and the
 number of gate fingers: the deck does not compare ng (a 4-finger layout passes against ng=2), so
 the layout finger count (1 + the devices the deck combined into it) is compared with the
-schematic's ng. A deck that crashes or writes no .lvsdb is a failure with its reason.
+schematic's ng. Sizes agree within SIZE_REL of their mean, the deck's own rule, so the device line
+names the device the deck flags. A deck that crashes or writes no .lvsdb is a failure with its reason.
+
+The block's interface: the deck pairs top-level pins by name only, so the order of the ports (by which
+every instance of the block connects) is compared here: the reference's .subckt line against the order
+the layout states (Magic port indices, written into the GDS by kerf.layout; layout_ports), name by name
+and in order (port_order_problems). A layout that states no order fails.
+
+The reference is the block's schematic, netlisted here, or a netlist file given in its place (a CDL,
+or a copy of the xschem LVS netlist: the tests damage such copies).
 
 MIM capacitors (cap_cmim) are compared by w and l. Our spirals (xschem subcircuit calls `X<name> LA LB SUB
 <model>`) are written into the reference as the kit deck's own two-port device `inductor` with the
@@ -85,9 +94,14 @@ def lvs_netlist(sch: Path, out_dir: Path, design_root: Path | None = None) -> st
     if not out.exists():
         msg = (p.stderr or p.stdout).strip().splitlines()
         raise KerfError(str(sch), f"xschem wrote no LVS netlist (exit {p.returncode}): {msg[-1] if msg else ''}")
+    text = out.read_text()
+    missing = re.findall(r"^\*\s+(\S+)\s+-\s+(\S+)\s+IS MISSING", text, re.M)
+    if missing:
+        inst, sym = missing[0]
+        raise KerfError(str(sch), f"instance {inst}: symbol {sym} not found on the xschem library path "
+                                  f"(design root {root}): the LVS netlist would lack it")
     if p.returncode != 0:
         raise KerfError(str(sch), f"xschem exit code {p.returncode} in LVS netlisting (unconnected pin?)")
-    text = out.read_text()
     if not re.search(r"^\.subckt\s+" + re.escape(sch.stem) + r"\b", text, re.M | re.I):
         raise KerfError(str(sch), "the LVS netlist has no .subckt of the block (is it a block schematic?)")
     return text

@@ -32,8 +32,9 @@ def fault_file(name: str) -> Path:
 
 
 def patched_build(block: str, fault: str, tmp_path: Path, blocks: list[str] | None = None) -> layout.LayoutBuild:
-    """`block` built from a copy of design/ (the named blocks, default the block alone) with tests/faults/<fault>."""
-    root = plant.copy_design(tmp_path / "copy", blocks or [block])
+    """`block` built from a copy of design/ (the named blocks, default all of them: a block's schematic uses
+    the symbols of others, e.g. spiral/spiral.sym) with tests/faults/<fault>."""
+    root = plant.copy_design(tmp_path / "copy", blocks)
     changed = plant.apply_patch(root, fault_file(fault))
     assert changed, fault
     return layout.build(block, out_dir=tmp_path / "build", design_root=root)

@@ -65,6 +65,7 @@ def test_planted_fault_8db_shunt_resistor_fails_step_error(tmp_path):
     beyond the unchanged attenuator's value."""
     root = copy_design(tmp_path, ["attenuator"])
     sch = root / "attenuator" / "attenuator.sch"
+    # deliberate test bug, in the copy only: the 8 dB section's shunt arms RA2P/RA2N 1.6x too long
     for inst in ("RA2P", "RA2N"):
         old = set_attr(sch, inst, "l", "1.632u")
         assert old == "1.02u"

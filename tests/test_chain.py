@@ -92,6 +92,7 @@ def test_planted_fault_output_mirror_halved(tmp_path, short):
     """The driver's output device M4 at half width: OP1dB must fall well below the real chain's."""
     root = copy_design(tmp_path)
     sch = root / "driver" / "driver.sch"
+    # deliberate test bug, in the copy only: the output mirror device M4 at half its width
     assert set_attr(sch, "M4", "w", "125u") == "250u"
     set_attr(sch, "M4", "ng", "50")
     op = SPEC.figure("op1db_dbm")

@@ -40,7 +40,7 @@ def test_planted_fault_l_res_removed(tmp_path, good):
     """
     root = copy_design(tmp_path, ["driver", "spiral"])
     (root / "spirals.yaml").write_text((SPEC.path.parent.parent / "spirals.yaml").read_text())
-    remove_instance(root / "driver" / "driver.sch", "LRES")
+    remove_instance(root / "driver" / "driver.sch", "LRES")      # deliberate test bug, in the copy only: L_RES removed
     bad = {r.figure.name: r for r in Engine(design_root=root, progress=False,
                                            netlist_dir=tmp_path / "nl").evaluate(DRV)}
     assert not bad["driver_mu_min"].passed and bad["driver_mu_min"].worst < 1

@@ -20,6 +20,8 @@ loosening a limit is a visible change of this file.
 
 from __future__ import annotations
 
+from pathlib import Path
+
 import pytest
 
 import damage
@@ -308,3 +310,126 @@ def test_ring_with_its_metal1_narrowed_passes(built, ring_sides, tmp_path):
     r, done = _ring_check_after(built, tmp_path, [{"op": "cut", "layer": list(M1), "box": cut}], "m1narrow")
     assert done[0] > 0
     assert r.passed, (r.summary(), r.unringed)
+
+
+# ---------------------------------------------------------------- LVS: the port order
+PORTS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "B0", "B1", "B2"]
+
+
+def test_same_port_order_has_no_problem():
+    assert lvs.port_order_problems(PORTS, list(PORTS)) == []
+
+
+@pytest.mark.parametrize("a, b", [("INP", "INN"), ("VDD", "B2"), ("INP", "OUTP")])
+def test_one_pair_swapped_among_the_ports_is_one_line_naming_both(a, b):
+    lay = [b if p == a else a if p == b else p for p in PORTS]
+    for ref, other in ((PORTS, lay), (lay, PORTS)):          # either side may hold the swap
+        mm = lvs.port_order_problems(ref, other)
+        i, j = sorted((ref.index(a), ref.index(b)))
+        assert mm == [f"port order: {ref[i]} and {ref[j]} swapped (the schematic's .subckt line has {ref[i]} at "
+                      f"position {i + 1} and {ref[j]} at {j + 1}; the layout has {other[i]} at {i + 1} and "
+                      f"{other[j]} at {j + 1})"]
+
+
+def test_three_ports_rotated_name_the_positions():
+    lay = PORTS[:2] + [PORTS[3], PORTS[4], PORTS[2]] + PORTS[5:]
+    assert lvs.port_order_problems(PORTS, lay) == [
+        f"port order: the schematic's .subckt line ({' '.join(PORTS)}) and the ports of the layout ({' '.join(lay)}) "
+        "differ at positions 3, 4, 5"]
+
+
+def test_missing_extra_and_repeated_ports_are_problems():
+    assert lvs.port_order_problems(PORTS, PORTS[:-1]) == [
+        "port B2 (position 9 of the schematic's .subckt line): not a port of the layout"]
+    assert lvs.port_order_problems(PORTS[:-1], PORTS) == [
+        "port B2 (position 9 of the ports of the layout): not in the schematic's .subckt line"]
+    mm = lvs.port_order_problems(PORTS, PORTS + ["VSS"])
+    assert mm == [f"ports of the layout name a port twice: {' '.join(PORTS + ['VSS'])}"]
+
+
+# the attenuator's GDS with its port-index properties (kerf.lvs.PORT_PROP) edited in a copy
+_PROPS = r"""
+import json, sys
+import klayout.db as db
+src, dst, cell, attr, ops = sys.argv[1], sys.argv[2], sys.argv[3], int(sys.argv[4]), json.loads(sys.argv[5])
+ly = db.Layout(); ly.read(src)
+top = ly.cell(cell)
+seen = {}
+for li in ly.layer_indexes():
+    for s in top.shapes(li).each():
+        if not s.is_text() or s.property(attr) is None:
+            continue
+        name = s.text.string
+        k = seen[name] = seen.get(name, -1) + 1
+        for op in ops:
+            if op[0] == "strip":
+                s.delete_property(attr)
+            elif op[0] == "set" and op[1] == name and op[2] == k:
+                s.set_property(attr, op[3])
+ly.write(dst)
+"""
+
+
+def _edited_ports(built, tmp_path, ops: list) -> Path:
+    import json
+    import subprocess
+    dst = tmp_path / "ports.gds"
+    p = subprocess.run([lvs.klayout_python(), "-c", _PROPS, str(built.gds), str(dst), built.cell, str(lvs.PORT_PROP),
+                        json.dumps(ops)], capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    return dst
+
+
+def test_layout_ports_read_back_in_the_order_drawn(built):
+    assert lvs.layout_ports(built.gds, built.cell) == (PORTS, [])
+    assert built.ports == PORTS
+
+
+def test_layout_without_port_indices_fails_lvs(built, tmp_path):
+    gds = _edited_ports(built, tmp_path, [["strip"]])
+    ports, problems = lvs.layout_ports(gds, built.cell)
+    assert ports == [] and len(problems) == 1 and "states no port order" in problems[0]
+    r = lvs.run_lvs(gds, BLOCK, SCH, tmp_path / "lvs")
+    assert not r.passed and r.mismatches == problems, r.summary()
+
+
+@pytest.mark.parametrize("ops, expect", [
+    ([["set", "INP", 0, "three"]], "port order: pin text INP carries port index 'three', not an integer"),
+    ([["set", "VSS", 1, "8"]], "port order: pin VSS carries two port indices (2, 8)"),
+    ([["set", "B0", 0, "9"]], "port order: port index 9 is carried by B0 and B2"),
+])
+def test_garbled_port_indices_are_problems(built, tmp_path, ops, expect):
+    _ports, problems = lvs.layout_ports(_edited_ports(built, tmp_path, ops), built.cell)
+    assert expect in problems, problems
+
+
+def test_layout_with_inp_inn_stated_swapped_fails_lvs(tmp_path):
+    # deliberate test bug (tests/faults/attenuator_ports_inp_inn_swapped.patch): the layout states INN before INP
+    b = damage.patched_build(BLOCK, "attenuator_ports_inp_inn_swapped.patch", tmp_path)
+    assert b.ports[2:4] == ["INN", "INP"]
+    r = lvs.run_lvs(b.gds, BLOCK, SCH, tmp_path / "lvs")
+    assert r.status_line == "PASS"          # the deck pairs pins by name
+    assert not r.passed and len(r.mismatches) == 1 and r.mismatches[0].startswith("port order: INP and INN swapped"), r.summary()
+
+
+@pytest.mark.parametrize("fault, expect", [
+    ("attenuator_no_port_readback.patch", "the script printed no KERF_PORT line: the layout states no port order"),
+    ("attenuator_b2_not_in_ports.patch", "pin B2 is not in PORTS"),
+])
+def test_layout_that_states_no_port_order_is_not_built(fault, expect, tmp_path):
+    # deliberate test bug (tests/faults/<fault>): the script's port statement broken
+    from kerf.errors import KerfError
+    with pytest.raises(KerfError) as e:
+        damage.patched_build(BLOCK, fault, tmp_path)
+    assert str(e.value).endswith(expect) and "\n" not in str(e.value), str(e.value)
+
+
+def test_lvs_reference_with_a_missing_symbol_is_an_error(tmp_path):
+    # a copy of design/ without the spiral symbol: xschem writes "IS MISSING" comments instead of the five
+    # spirals; the LVS netlist must not be taken as the reference
+    from kerf import plant
+    from kerf.errors import KerfError
+    root = plant.copy_design(tmp_path, ["driver"])
+    with pytest.raises(KerfError) as e:
+        lvs.lvs_netlist(root / "driver" / "driver.sch", tmp_path / "xschem", root)
+    assert "symbol spiral not found on the xschem library path" in str(e.value) and "\n" not in str(e.value)

@@ -2,11 +2,15 @@
 by kerf.layout from its own script and reused as built, placed and routed with the IREF splitter; area
 measured from the layout (also through the engine's `layout` bench: spec figure area_mm2), pins on
 TopMetal2 at the edge, the kit's full DRC deck (density/fill excluded), LVS against chain.sch through the
-hierarchy (every device of every block compared), the guard-ring check, the RF and IF routing, and a
-planted fault (the mixer RFO -> driver RFIN line left out) that LVS must catch.
+hierarchy (every device of every block compared) and the port order, the guard-ring check, the RF and IF
+routing; a planted fault (the mixer RFO -> driver RFIN line left out, a patch of tests/faults/ applied to a
+copy of design/) that LVS must catch; and the chain's LVS reference damaged in a copy (the splitter's MN1
+just past / just inside the size tolerance, IFP and IFN swapped), which LVS alone must catch: the GDS is the
+chain's own, whose DRC is clean in this module.
 
-One DRC run (about 100 s) and one LVS run (about 30 s) are shared by the module; the planted fault
-builds a variant (about 10 s, blocks reused) and runs LVS once more (about 30 s)."""
+One DRC run and one LVS run are shared by the module; the planted fault is built from a copy of design/
+(the three blocks built again there) and runs LVS once more; the damaged references run LVS six times
+(undamaged, two sizes past, two inside, the swap)."""
 
 from __future__ import annotations
 
@@ -16,13 +20,15 @@ from pathlib import Path
 
 import pytest
 
+import damage
 from kerf import drc, layout, lvs
 from kerf import spec as S
 from kerf.engine import Engine
 
 BLOCK = "chain"
 SCH = layout.DESIGN / BLOCK / f"{BLOCK}.sch"
-PINS = {"VDD", "VSS", "IFP", "IFN", "LOP", "LON", "RFOUT", "B0", "B1", "B2", "IREF"}
+PORTS = ["VDD", "VSS", "IFP", "IFN", "LOP", "LON", "RFOUT", "B0", "B1", "B2", "IREF"]     # chain.sym's order
+PINS = set(PORTS)
 INSTANCES = {"xatt": "attenuator", "xmix": "mixer", "xdrv": "driver"}
 
 
@@ -37,8 +43,15 @@ def info(built):
 
 
 @pytest.fixture(scope="module")
-def drc_result(built, tmp_path_factory):
-    return drc.run_drc(built.gds, built.cell, tmp_path_factory.mktemp("drc") / "run")
+def drc_run(built, tmp_path_factory):
+    """The kit's full DRC deck on the built GDS, once per module: (result, sha256 of the GDS it checked)."""
+    digest = damage.sha256(built.gds)
+    return drc.run_drc(built.gds, built.cell, tmp_path_factory.mktemp("drc") / "run"), digest
+
+
+@pytest.fixture(scope="module")
+def drc_result(drc_run):
+    return drc_run[0]
 
 
 @pytest.fixture(scope="module")
@@ -176,8 +189,75 @@ def test_if_and_lo_routes_are_mirror_images(info):
 
 
 # ---------------------------------------------------------------- planted fault
+# The copy of design/ holds what the chain's build reads: the chain, its three blocks (built again from the
+# copy) and the spiral symbol their schematics call (spiral/spiral.sym; kerf.plant.copy_design copies only
+# design/'s own files besides the folders named).
+COPY = ["attenuator", "mixer", "driver", "chain", "spiral"]
+
+
 def test_planted_open_rf_line_fails_lvs(tmp_path):
-    b = layout.build(BLOCK, out_dir=tmp_path / "build", variant="open_rf")
+    # deliberate test bug (tests/faults/chain_rf_line_open.patch): the mixer RFO -> driver RFIN line left out
+    b = damage.patched_build(BLOCK, "chain_rf_line_open.patch", tmp_path, blocks=COPY)
     r = lvs.run_lvs(b.gds, BLOCK, SCH, tmp_path / "lvs")
     assert not r.passed
     assert any("RFI" in m for m in r.mismatches), r.mismatches
+
+
+# ---------------------------------------------------------------- the LVS reference damaged in a copy
+# The chain's own GDS against a copy of its LVS reference netlist (hierarchical: .subckt chain calling the
+# attenuator, mixer and driver subcircuits, flattened by kerf.lvs), damaged two ways; the undamaged copy must
+# pass. The size damage is on the nmos of the chain's own IREF splitter (the blocks' tests damage their own
+# devices), on both sides of the tolerance.
+RESIZED = ("MMN1", "w", "W")    # splitter nmos MN1 (w = 8 um, ng = 2): netlist name, its key there, the W compared
+
+
+@pytest.fixture(scope="module")
+def reference(tmp_path_factory):
+    return damage.reference_copy(BLOCK, tmp_path_factory.mktemp("ref"))
+
+
+def _lvs_ref(built, ref: Path, tmp_path: Path) -> lvs.LvsResult:
+    return lvs.run_lvs(built.gds, BLOCK, ref, tmp_path / "lvs")
+
+
+def test_undamaged_reference_copy_passes_lvs(built, reference, tmp_path):
+    r = _lvs_ref(built, reference, tmp_path)
+    assert r.passed, r.summary()
+    assert r.devices == 128 and r.ports == built.ports == lvs.subckt_line_ports(reference.read_text()) == PORTS
+
+
+@pytest.mark.parametrize("side", [+1, -1], ids=["larger", "smaller"])
+def test_reference_size_just_past_the_tolerance_fails_lvs(built, reference, side, tmp_path):
+    dev, key, shown = RESIZED
+    old, new = damage.resized(reference, tmp_path / "ref.spice", BLOCK, dev, key, 1 + side * damage.PAST * lvs.SIZE_REL)
+    r = _lvs_ref(built, tmp_path / "ref.spice", tmp_path)
+    assert not r.passed
+    line = [m for m in r.mismatches if m.startswith(f"device {dev[1:]} ")]
+    assert len(line) == 1 and line[0].endswith(f"{shown} layout {old:.10g} vs schematic {new:.10g}"), r.summary()
+
+
+@pytest.mark.parametrize("side", [+1, -1], ids=["larger", "smaller"])
+def test_reference_size_just_inside_the_tolerance_passes_lvs(built, reference, side, tmp_path):
+    dev, key, _ = RESIZED
+    old, new = damage.resized(reference, tmp_path / "ref.spice", BLOCK, dev, key, 1 + side * damage.INSIDE * lvs.SIZE_REL)
+    assert new != old
+    r = _lvs_ref(built, tmp_path / "ref.spice", tmp_path)
+    assert r.passed, r.summary()
+
+
+def test_reference_with_ifp_ifn_swapped_fails_lvs(built, reference, tmp_path):
+    # the P and N of the IF input pair, two pins drawn as mirror images
+    ports = damage.swapped(reference, tmp_path / "ref.spice", BLOCK, "IFP", "IFN")
+    r = _lvs_ref(built, tmp_path / "ref.spice", tmp_path)
+    assert not r.passed
+    assert r.mismatches == [m for m in r.mismatches if m.startswith("port order: ")] and len(r.mismatches) == 1, r.summary()
+    assert r.mismatches[0].startswith("port order: IFN and IFP swapped"), r.summary()
+    assert r.status_line == "PASS"          # the deck pairs pins by name: its own verdict misses the swap
+    assert ports.index("IFN") < ports.index("IFP")
+
+
+def test_damaged_references_are_checked_against_the_drc_clean_gds(built, drc_run):
+    # the damage is in the reference alone: the GDS of the cases above is the one the full DRC deck passed
+    r, digest = drc_run
+    assert r.passed and r.total == 0, r.summary()
+    assert damage.sha256(built.gds) == digest

@@ -1,8 +1,10 @@
 """The 24 GHz driver layout: built by Magic from design/driver/layout/driver.tcl (device sizes from the
 schematic, spiral geometry from design/spirals.yaml), checked with the kit's KLayout DRC (full deck
 minus density), LVS against the xschem schematic (spirals as the deck's inductor device), and the
-guard-ring check; plus planted faults built by each test from the real layout (Tcl variants of the same
-script, or a planted copy of design/ whose spirals.yaml has drifted), each of which must fail its check.
+guard-ring check; planted faults made by each test on copies (a patch of tests/faults/ applied to a copy of
+design/, or a copy whose spirals.yaml has drifted), each of which must fail its check; and the block's LVS
+reference damaged in a copy (one device's size just past / just inside the tolerance, two ports swapped),
+which LVS alone must catch: the GDS is the block's own, whose DRC is clean in this module.
 
 One DRC run is shared by the module (about 30 s); each LVS run takes about 6 s."""
 
@@ -14,6 +16,7 @@ from pathlib import Path
 import pytest
 import yaml
 
+import damage
 from kerf import drc, layout, lvs
 from hand.spiral import load_spirals
 
@@ -22,6 +25,9 @@ SCH = layout.DESIGN / BLOCK / f"{BLOCK}.sch"
 SPIRALS = load_spirals(layout.DESIGN / "spirals.yaml")
 # schematic instance -> spirals.yaml entry (driver.sch)
 SPIRAL_OF = {"LIN": "L_DRV_IN", "LD2": "L_DRV_D2", "LX2": "L_DRV_X2", "LRES": "L_RES", "LO": "L_DRV_OUT"}
+# a copy of design/ for a planted layout fault holds these blocks: the driver and the spiral symbol that
+# driver.sch instantiates (without it xschem netlists no spiral and the script stops on LIN)
+COPY = [BLOCK, "spiral"]
 
 
 @pytest.fixture(scope="module")
@@ -31,7 +37,9 @@ def built():
 
 @pytest.fixture(scope="module")
 def drc_result(built, tmp_path_factory):
-    return drc.run_drc(built.gds, built.cell, tmp_path_factory.mktemp("drc") / "run")
+    """The kit's full DRC deck on the built GDS, once per module: (result, sha256 of the GDS it checked)."""
+    digest = damage.sha256(built.gds)
+    return drc.run_drc(built.gds, built.cell, tmp_path_factory.mktemp("drc") / "run"), digest
 
 
 @pytest.fixture(scope="module")
@@ -39,8 +47,9 @@ def lvs_result(built, tmp_path_factory):
     return lvs.run_lvs(built.gds, BLOCK, SCH, tmp_path_factory.mktemp("lvs") / "run")
 
 
-def _variant_lvs(tmp_path: Path, variant: str) -> lvs.LvsResult:
-    b = layout.build(BLOCK, out_dir=tmp_path / "build", variant=variant)
+def _patched_lvs(tmp_path: Path, fault: str) -> lvs.LvsResult:
+    """LVS against the schematic of the layout drawn from a copy of design/ with tests/faults/<fault>."""
+    b = damage.patched_build(BLOCK, fault, tmp_path, blocks=COPY)
     return lvs.run_lvs(b.gds, BLOCK, SCH, tmp_path / "lvs")
 
 
@@ -63,6 +72,8 @@ def test_area_and_pins(built):
     assert built.area_mm2 < 0.25
     texts = {t[0] for t in layout.top_shapes(built.gds, built.cell, [])["texts"]}
     assert {"VDD", "VSS", "RFIN", "RFOUT", "IBIAS"} <= texts
+    # the port order the layout states (driver.tcl's PORTS, Magic's indices read back) is the symbol's
+    assert built.ports == ["VDD", "VSS", "RFIN", "RFOUT", "IBIAS"]
 
 
 def test_guard_rings_enclose_every_mos_group(built):
@@ -73,14 +84,16 @@ def test_guard_rings_enclose_every_mos_group(built):
 
 
 def test_drc_clean_with_the_full_deck(drc_result):
-    assert drc_result.passed, drc_result.summary()
-    assert drc_result.total == 0 and drc_result.rules_checked > 800
-    assert "antenna" in drc_result.groups_ran
+    r, _ = drc_result
+    assert r.passed, r.summary()
+    assert r.total == 0 and r.rules_checked > 800
+    assert "antenna" in r.groups_ran
 
 
 def test_lvs_clean(lvs_result):
     assert lvs_result.passed, lvs_result.summary()
     assert lvs_result.devices == 21 and lvs_result.status_line == "PASS"
+    assert lvs_result.ports == ["VDD", "VSS", "RFIN", "RFOUT", "IBIAS"]
 
 
 def test_spirals_are_extracted_as_inductors_with_the_yaml_geometry(lvs_result):
@@ -102,20 +115,23 @@ def test_spirals_are_extracted_as_inductors_with_the_yaml_geometry(lvs_result):
 
 # ---------------------------------------------------------------- planted faults
 def test_fault_m4_with_fewer_fingers_fails_lvs(tmp_path):
-    r = _variant_lvs(tmp_path, "set:M4:ng=90,set:M4:w=225")
+    # deliberate test bug (tests/faults/driver_m4_fewer_fingers.patch): M4 drawn with 90 fingers, W 225 um
+    r = _patched_lvs(tmp_path, "driver_m4_fewer_fingers.patch")
     assert not r.passed
     bad = [m for m in r.mismatches if m.startswith("device M4 ")]
     assert bad and "fingers layout 90 vs schematic ng=100" in bad[0] and "W layout 225" in bad[0]
 
 
 def test_fault_m4_with_another_width_fails_lvs(tmp_path):
-    r = _variant_lvs(tmp_path, "set:M4:w=240")
+    # deliberate test bug (tests/faults/driver_m4_drawn_narrower.patch): M4 drawn 240 um wide
+    r = _patched_lvs(tmp_path, "driver_m4_drawn_narrower.patch")
     assert not r.passed
     assert any(m.startswith("device M4 ") and "W layout 240 vs schematic 250" in m for m in r.mismatches)
 
 
 def test_fault_spiral_with_another_diameter_fails_lvs(tmp_path):
-    r = _variant_lvs(tmp_path, "set:LRES:d=50")
+    # deliberate test bug (tests/faults/driver_lres_smaller_diameter.patch): LRES drawn with inner diameter 50 um
+    r = _patched_lvs(tmp_path, "driver_lres_smaller_diameter.patch")
     assert not r.passed
     bad = [m for m in r.mismatches if m.startswith("device LRES ")]
     assert bad and "outer diameter layout 86.2" in bad[0]
@@ -124,7 +140,8 @@ def test_fault_spiral_with_another_diameter_fails_lvs(tmp_path):
 
 
 def test_fault_spiral_with_another_turn_count_fails_lvs(tmp_path):
-    r = _variant_lvs(tmp_path, "set:LRES:turns=1")
+    # deliberate test bug (tests/faults/driver_lres_one_turn.patch): LRES drawn with 1 turn
+    r = _patched_lvs(tmp_path, "driver_lres_one_turn.patch")
     assert not r.passed
     assert any(m.startswith("device LRES ") and "turns layout 1 vs spirals.yaml 2" in m for m in r.mismatches)
 
@@ -144,6 +161,66 @@ def test_fault_spiral_yaml_drifted_from_the_layout_fails_lvs(built, tmp_path):
 
 
 def test_fault_stage2_without_guard_ring_fails_ring_check(tmp_path):
-    b = layout.build(BLOCK, out_dir=tmp_path / "build", variant="noring_S2")
+    # deliberate test bug (tests/faults/driver_stage2_without_ring.patch): stage 2 drawn without its p+ ring
+    b = damage.patched_build(BLOCK, "driver_stage2_without_ring.patch", tmp_path, blocks=COPY)
     r = layout.guard_ring_check(b.gds, b.cell)
     assert not r.passed and len(r.unringed) >= 1
+
+
+# ---------------------------------------------------------------- the LVS reference damaged in a copy
+# The block's own GDS against a copy of its LVS reference netlist, damaged two ways; the undamaged copy must
+# pass. The size damage is on a MIM capacitor (the attenuator's tests damage an rppd), on both sides of the
+# tolerance.
+RESIZED = ("CCC", "w")          # coupling capacitor CC (D2 - X2), w = 37.4 um
+
+
+@pytest.fixture(scope="module")
+def reference(tmp_path_factory):
+    return damage.reference_copy(BLOCK, tmp_path_factory.mktemp("ref"))
+
+
+def _lvs_ref(built, ref: Path, tmp_path: Path) -> lvs.LvsResult:
+    return lvs.run_lvs(built.gds, BLOCK, ref, tmp_path / "lvs")
+
+
+def test_undamaged_reference_copy_passes_lvs(built, reference, tmp_path):
+    r = _lvs_ref(built, reference, tmp_path)
+    assert r.passed, r.summary()
+    assert r.devices == 21 and r.ports == built.ports == lvs.subckt_line_ports(reference.read_text())
+
+
+@pytest.mark.parametrize("side", [+1, -1], ids=["larger", "smaller"])
+def test_reference_size_just_past_the_tolerance_fails_lvs(built, reference, side, tmp_path):
+    dev, key = RESIZED
+    old, new = damage.resized(reference, tmp_path / "ref.spice", BLOCK, dev, key, 1 + side * damage.PAST * lvs.SIZE_REL)
+    r = _lvs_ref(built, tmp_path / "ref.spice", tmp_path)
+    assert not r.passed
+    line = [m for m in r.mismatches if m.startswith(f"device {dev[1:]} ")]
+    assert len(line) == 1 and line[0].endswith(f"{key} layout {old:.10g} vs schematic {new:.10g}"), r.summary()
+
+
+@pytest.mark.parametrize("side", [+1, -1], ids=["larger", "smaller"])
+def test_reference_size_just_inside_the_tolerance_passes_lvs(built, reference, side, tmp_path):
+    dev, key = RESIZED
+    old, new = damage.resized(reference, tmp_path / "ref.spice", BLOCK, dev, key, 1 + side * damage.INSIDE * lvs.SIZE_REL)
+    assert new != old
+    r = _lvs_ref(built, tmp_path / "ref.spice", tmp_path)
+    assert r.passed, r.summary()
+
+
+def test_reference_with_rfin_rfout_swapped_fails_lvs(built, reference, tmp_path):
+    # the block's input and output (it is single-ended: the one pair of signal ports)
+    ports = damage.swapped(reference, tmp_path / "ref.spice", BLOCK, "RFIN", "RFOUT")
+    r = _lvs_ref(built, tmp_path / "ref.spice", tmp_path)
+    assert not r.passed
+    assert r.mismatches == [m for m in r.mismatches if m.startswith("port order: ")] and len(r.mismatches) == 1, r.summary()
+    assert r.mismatches[0].startswith("port order: RFOUT and RFIN swapped"), r.summary()
+    assert r.status_line == "PASS"          # the deck pairs pins by name: its own verdict misses the swap
+    assert ports.index("RFOUT") < ports.index("RFIN")
+
+
+def test_damaged_references_are_checked_against_the_drc_clean_gds(built, drc_result):
+    # the damage is in the reference alone: the GDS of the cases above is the one the full DRC deck passed
+    r, digest = drc_result
+    assert r.passed and r.total == 0, r.summary()
+    assert damage.sha256(built.gds) == digest

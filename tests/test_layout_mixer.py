@@ -2,12 +2,15 @@
 the output spiral's geometry from design/spirals.yaml), checked with the kit's KLayout DRC (full deck
 minus density), LVS against the xschem schematic (tied-off dummies recognised, kerf.lvs), the
 guard-ring check, the common-centroid placement of the matched pairs and the mirror symmetry of the
-two paths; plus planted faults built by each test from the real layout (GDS edits in a temporary
-folder, Tcl variants of the same script, or a planted copy of design/ whose schematic has changed),
-each of which must make its check fail (or, for the changed schematic, must still pass).
+two paths; plus planted faults made by each test on copies (GDS edits in a temporary folder, a patch of
+tests/faults/ applied to a copy of design/, or a planted copy of design/ whose schematic has changed),
+each of which must make its check fail (or, for the changed schematic, must still pass); and the
+block's LVS reference damaged in a copy (one device's size just past / just inside the tolerance, two
+ports swapped), which LVS alone must catch: the GDS is the block's own, whose DRC is clean in this module.
 
-One DRC run of the real layout is shared by the module (about 35 s); each LVS run takes about 7 s,
-twice that where the layout has dummies (kerf.lvs runs the deck once more with them in the reference)."""
+One DRC run of the real layout is shared by the module (about 35 s); each LVS run is two deck runs, the
+mixer's layout having tied-off dummies (kerf.lvs runs the deck once more with them in the reference),
+about 6 s in all (design/mixer/layout/README.md)."""
 
 from __future__ import annotations
 
@@ -17,6 +20,7 @@ from pathlib import Path
 
 import pytest
 
+import damage
 from kerf import drc, layout, lvs
 from hand.spiral import load_spirals
 
@@ -26,6 +30,8 @@ SCRIPT = layout.DESIGN / BLOCK / "layout" / f"{BLOCK}.tcl"
 PINS = {"VDD", "VSS", "IFP", "IFN", "LOP", "LON", "RFO", "IB"}
 PAIRS = [("MPA", "MPB"), ("MNA", "MNB"), ("MSA", "MSB")]
 M2, M4, TM2 = (10, 0), (50, 0), (134, 0)
+# what a patched build copies of design/: the block and the spiral its schematic instantiates (spiral/spiral.sym)
+COPY = [BLOCK, "spiral"]
 
 
 @pytest.fixture(scope="module")
@@ -54,8 +60,15 @@ def texts(built):
 
 
 @pytest.fixture(scope="module")
-def drc_result(built, tmp_path_factory):
-    return drc.run_drc(built.gds, built.cell, tmp_path_factory.mktemp("drc") / "run")
+def drc_run(built, tmp_path_factory):
+    """The kit's full DRC deck on the built GDS, once per module: (result, sha256 of the GDS it checked)."""
+    digest = damage.sha256(built.gds)
+    return drc.run_drc(built.gds, built.cell, tmp_path_factory.mktemp("drc") / "run"), digest
+
+
+@pytest.fixture(scope="module")
+def drc_result(drc_run):
+    return drc_run[0]
 
 
 @pytest.fixture(scope="module")
@@ -233,12 +246,20 @@ def test_fault_open_net_fails_lvs(built, info, tmp_path):
     assert any(re.search(r"\bA1\b", m) for m in r.mismatches), r.summary()
 
 
+MISSIZED = "mixer_switch_pair_drawn_narrower.patch"
+
+
 def test_fault_missized_key_device_fails_lvs(schematic, tmp_path):
     """The switch pair drawn 10 % narrower than the schematic (both units of a common-centroid pair
-    must match, so the variant sizes both)."""
+    must match, so the fault sizes both)."""
     w = schematic["MSA"]["w"]
-    bad_w = round(w * 0.9, 3)
-    b = layout.build(BLOCK, out_dir=tmp_path / "build", variant=f"set:MSA:w={bad_w},set:MSB:w={bad_w}")
+    # the width the patch draws, read from the patch: 90 % of the schematic's, the same for both devices
+    drawn = dict(re.findall(r"^\+dict set DEV\((MS[AB])\) w (\S+)$", damage.fault_file(MISSIZED).read_text(), re.M))
+    assert sorted(drawn) == ["MSA", "MSB"] and drawn["MSA"] == drawn["MSB"], drawn
+    bad_w = float(drawn["MSA"])
+    assert bad_w == pytest.approx(0.9 * w, rel=1e-9), f"the patch draws {bad_w}, 90 % of the schematic's {w} is {0.9 * w:g}"
+    # deliberate test bug (tests/faults/mixer_switch_pair_drawn_narrower.patch): MSA and MSB drawn narrower
+    b = damage.patched_build(BLOCK, MISSIZED, tmp_path, blocks=COPY)
     r = _lvs(b.gds, tmp_path / "lvs")
     assert not r.passed
     for dev in ("MSA", "MSB"):
@@ -247,7 +268,8 @@ def test_fault_missized_key_device_fails_lvs(schematic, tmp_path):
 
 
 def test_fault_core_without_guard_ring_fails_ring_check(info, tmp_path):
-    b = layout.build(BLOCK, out_dir=tmp_path / "build", variant="noring_CORE")
+    # deliberate test bug (tests/faults/mixer_core_without_ring.patch): the core's p+ ladder drawn as Metal1 only
+    b = damage.patched_build(BLOCK, "mixer_core_without_ring.patch", tmp_path, blocks=COPY)
     r = layout.guard_ring_check(b.gds, b.cell)
     assert not r.passed
     # the IF pair's two halves (pmos: their own rings are n+, not substrate ties), unit and dummy fingers
@@ -275,3 +297,63 @@ def test_layout_follows_a_changed_schematic(schematic, tmp_path):
     assert f"set DEV(MSA) {{kind nmos model sg13_lv_nmos w {w:.6g} l" in b.params.read_text()
     r = lvs.run_lvs(b.gds, BLOCK, sch, tmp_path / "lvs", design_root=root)
     assert r.passed, r.summary()
+
+
+# ---------------------------------------------------------------- the LVS reference damaged in a copy
+# The block's own GDS against a copy of its LVS reference netlist, damaged two ways; the undamaged copy must
+# pass. The size damage is on a pmos (the attenuator's test damages an rppd), on both sides of the
+# tolerance. Each run is two deck runs: the tied-off dummies are added to the reference after the first.
+RESIZED = ("MMPA", "l", "L")    # IF-pair device MPA (w = 450 um, l = 0.2 um): netlist key, mismatch line's key
+
+
+@pytest.fixture(scope="module")
+def reference(tmp_path_factory):
+    return damage.reference_copy(BLOCK, tmp_path_factory.mktemp("ref"))
+
+
+def _lvs_ref(built, ref: Path, tmp_path: Path) -> lvs.LvsResult:
+    return lvs.run_lvs(built.gds, BLOCK, ref, tmp_path / "lvs")
+
+
+def test_undamaged_reference_copy_passes_lvs(built, reference, schematic, tmp_path):
+    r = _lvs_ref(built, reference, tmp_path)
+    assert r.passed, r.summary()
+    assert r.devices == len(schematic) == 46
+    assert r.ports == built.ports == lvs.subckt_line_ports(reference.read_text())
+
+
+@pytest.mark.parametrize("side", [+1, -1], ids=["larger", "smaller"])
+def test_reference_size_just_past_the_tolerance_fails_lvs(built, reference, side, tmp_path):
+    dev, key, shown = RESIZED
+    old, new = damage.resized(reference, tmp_path / "ref.spice", BLOCK, dev, key, 1 + side * damage.PAST * lvs.SIZE_REL)
+    r = _lvs_ref(built, tmp_path / "ref.spice", tmp_path)
+    assert not r.passed
+    line = [m for m in r.mismatches if m.startswith(f"device {dev[1:]} ")]
+    assert len(line) == 1 and line[0].endswith(f"{shown} layout {old:.10g} vs schematic {new:.10g}"), r.summary()
+
+
+@pytest.mark.parametrize("side", [+1, -1], ids=["larger", "smaller"])
+def test_reference_size_just_inside_the_tolerance_passes_lvs(built, reference, side, tmp_path):
+    dev, key, _shown = RESIZED
+    old, new = damage.resized(reference, tmp_path / "ref.spice", BLOCK, dev, key, 1 + side * damage.INSIDE * lvs.SIZE_REL)
+    assert new != old
+    r = _lvs_ref(built, tmp_path / "ref.spice", tmp_path)
+    assert r.passed, r.summary()
+
+
+def test_reference_with_lop_lon_swapped_fails_lvs(built, reference, tmp_path):
+    # the P and N of the LO pair: the swap that the block's symmetry would hide
+    ports = damage.swapped(reference, tmp_path / "ref.spice", BLOCK, "LOP", "LON")
+    r = _lvs_ref(built, tmp_path / "ref.spice", tmp_path)
+    assert not r.passed
+    assert r.mismatches == [m for m in r.mismatches if m.startswith("port order: ")] and len(r.mismatches) == 1, r.summary()
+    assert r.mismatches[0].startswith("port order: LON and LOP swapped"), r.summary()
+    assert r.status_line == "PASS"          # the deck pairs pins by name: its own verdict misses the swap
+    assert ports.index("LON") < ports.index("LOP")
+
+
+def test_damaged_references_are_checked_against_the_drc_clean_gds(built, drc_run):
+    # the damage is in the reference alone: the GDS of the cases above is the one the full DRC deck passed
+    r, digest = drc_run
+    assert r.passed and r.total == 0, r.summary()
+    assert damage.sha256(built.gds) == digest

@@ -151,16 +151,25 @@ def _s21_peak_db(netlist: str, name: str) -> tuple[float, float]:
     return float(s21.max()), float(n.f[int(np.argmax(s21))] / 1e9)
 
 
-def test_extracted_driver_gain_needs_the_per_row_gate_feed():
+def test_extracted_driver_gain_needs_the_per_row_gate_feed(tmp_path):
     """The M4/M3 gate line is fed from the X2 spine at every row (driver.tcl). The extracted driver's peak
     S21 (sp_driver, tt) measured 10.0 dB with it and 6.3 dB with the top-only feed of session 9. Planted:
-    the layout variant nofeed_X2 (top-only feed) must lose more than 2 dB of peak gain."""
+    the layout drawn with the top-only feed (tests/faults/driver_x2_gate_feed_top_only.patch, on a copy of
+    design/) must lose more than 2 dB of peak gain."""
+    import damage
+    from kerf import plant
+
     bench = Engine(progress=False).netlist("driver", "sp_driver")
     good = pex.use_view(bench, "driver", "pex")
-    bad = pex.use_view(bench, "driver", "pex", variant="nofeed_X2")
+    # deliberate test bug (tests/faults/driver_x2_gate_feed_top_only.patch): the gate line fed at its top only.
+    # The copy holds the driver and the spiral symbol its schematic instantiates (the extraction netlists and
+    # lays out the copy's driver.sch); the bench and its spiral models stay the repository's.
+    root = plant.copy_design(tmp_path / "copy", ["driver", "spiral"])
+    assert plant.apply_patch(root, damage.fault_file("driver_x2_gate_feed_top_only.patch"))
+    bad = pex.use_view(bench, "driver", "pex", design_root=root)
     assert good != bad
     g, fg = _s21_peak_db(good, "test-driver-sp_driver-pex-tt")
-    b, fb = _s21_peak_db(bad, "test-driver-sp_driver-pex-nofeed_X2-tt")
+    b, fb = _s21_peak_db(bad, "test-driver-sp_driver-pex-gate_feed_top_only-tt")
     print(f"extracted driver, peak S21 at tt: {g:.2f} dB at {fg:.1f} GHz; top-only gate feed {b:.2f} dB at {fb:.1f} GHz")
     assert g > 8.0, g
     assert b < g - 2.0, (g, b)

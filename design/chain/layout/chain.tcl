@@ -16,8 +16,6 @@
 #                 No size and no block coordinate is typed here: the floorplan is computed from the
 #                 blocks' bounding boxes and pin boxes, the splitter from its devices' W/L/ng.
 #   KERF_GDS      output GDS path
-#   KERF_VARIANT  optional, planted-fault builds only: open_rf (the mixer RFO -> driver RFIN line left
-#                 out); empty for the real chain
 #
 # Floorplan (um; x = 0 is the mixer's axis, the mixer at the origin as drawn):
 #   centre     the mixer (spiral at the top; IF pins IFP/IFN and LO pins LOP/LON on its left/right edges
@@ -47,18 +45,23 @@
 # where they must (see design/chain/layout/README.md). The RF line crosses nothing but the two rings.
 
 # ------------------------------------------------------------------ inputs
-foreach v {KERF_PARAMS KERF_GDS KERF_VARIANT} {
+foreach v {KERF_PARAMS KERF_GDS} {
     if {![info exists $v]} {
-        if {[info exists ::env($v)]} { set $v $::env($v) } elseif {$v eq "KERF_VARIANT"} { set $v "" } else {
+        if {[info exists ::env($v)]} { set $v $::env($v) } else {
             puts stderr "chain.tcl: $v is not set (environment or Tcl variable)"; quit -noprompt
         }
     }
 }
 source $KERF_PARAMS
-set VARIANTS [split $KERF_VARIANT ,]
-proc variant {v} { return [expr {[lsearch -exact $::VARIANTS $v] >= 0}] }
+
+# ------------------------------------------------------------------ the block's interface
+# The ports in the order of chain.sym (the chain's subcircuit line). PIN makes each pin label a Magic port
+# whose index is the pin's place in this list (a port with several labels, VDD and VSS, gets the same index
+# on each); at the end the indices are read back from the drawn cell (KERF_PORT lines), kerf.layout writes
+# them into the GDS, and LVS compares that order with the schematic's.
+set PORTS {VDD VSS IFP IFN LOP LON RFOUT B0 B1 B2 IREF}
+
 proc die {msg} { puts stderr "chain.tcl: $msg"; quit -noprompt }
-foreach v $VARIANTS { if {$v ni {open_rf}} { die "unknown variant $v" } }
 
 proc devp {name key} {
     global DEV
@@ -96,10 +99,12 @@ proc ST {x1 y1 x2 y2 lo hi} {
 # TopVia2 area with TopMetal1 and TopMetal2 over it (never on a TopVia1 area: TV1.d)
 proc TV2 {x1 y1 x2 y2} { R m6 $x1 $y1 $x2 $y2; R m7 $x1 $y1 $x2 $y2; R via6 $x1 $y1 $x2 $y2 }
 proc PIN {name layer x y} {
+    set i [lsearch -exact $::PORTS $name]
+    if {$i < 0} { die "pin $name is not in PORTS" }
     set xx [g $x]; set yy [g $y]
     box $xx $yy $xx $yy
     label $name c $layer
-    port make
+    port make [expr {$i + 1}]
 }
 # p+ substrate ring (Activ + pSD + Cont + Metal1), outer corners x1,y1 x2,y2, side width wd; with gx0 < gx1
 # the top side is cut between gx0 and gx1 (Activ and Metal1: no closed loop)
@@ -413,10 +418,8 @@ ST [expr {$mx1 + $RG}] $yBr [expr {[lindex $DR 0] + $RW}] [expr {$yBr + 4.0}] 1 
 
 # ------------------------------------------------------------------ RF: mixer RFO -> driver RFIN (TopMetal2)
 lassign [pinbox xdrv RFIN $TM2] q0 q1 q2 q3
-if {![variant open_rf]} {
-    R m7 [expr {$mx1 - 1.0}] $rf1 $dx0 $rf3
-    R m7 [expr {$dx0 - 1.0}] $q1 [expr {$dx0 + 2.0}] $q3
-}
+R m7 [expr {$mx1 - 1.0}] $rf1 $dx0 $rf3
+R m7 [expr {$dx0 - 1.0}] $q1 [expr {$dx0 + 2.0}] $q3
 puts "KERF_INFO rf_line [expr {$mx1}] [expr {$dx0}] $rf1 $rf3"
 
 # ------------------------------------------------------------------ IF: OUTP -> IFP, OUTN -> IFN (mirror images)
@@ -620,6 +623,8 @@ puts "KERF_INFO if_columns [lindex $xIF 0] [lindex $xIF 1]"
 select top cell
 set bb [box values]
 puts "KERF_BBOX $bb"
+# the block's interface as drawn: Magic's port indices, read back from the cell
+for {set i [port first]} {$i >= 0} {set i [port $i next]} { puts "KERF_PORT $i [port $i name]" }
 gds write $KERF_GDS
 puts "KERF_GDS_WRITTEN $KERF_GDS"
 quit -noprompt

@@ -10,7 +10,6 @@
 #                 ng, m; cap_cmim: w, l; rppd: w, l; spiral: w, s, d (inner diameter = inductor2
 #                 'diameter'), dout, turns. No size is typed in this script.
 #   KERF_GDS      output GDS path
-#   KERF_VARIANT  optional, planted-fault builds only (see below); empty for the real block
 #
 # Devices come only from the kit's generators (magic::gencell_makecell sg13g2::sg13_lv_nmos,
 # sg13_lv_pmos, rppd, cap_cmim, inductor2); stripes, buses, vias, rails, rings, taps and labels are drawn
@@ -29,32 +28,21 @@
 # leads, spines and the output node OD.
 
 # ------------------------------------------------------------------ inputs
-foreach v {KERF_PARAMS KERF_GDS KERF_VARIANT} {
+foreach v {KERF_PARAMS KERF_GDS} {
     if {![info exists $v]} {
-        if {[info exists ::env($v)]} { set $v $::env($v) } elseif {$v eq "KERF_VARIANT"} { set $v "" } else {
+        if {[info exists ::env($v)]} { set $v $::env($v) } else {
             puts stderr "driver.tcl: $v is not set (environment or Tcl variable)"; quit -noprompt
         }
     }
 }
 source $KERF_PARAMS
 
-# Planted-fault variants (tests only; empty for the real block), comma separated:
-#   set:<device>:<key>=<value>   draw one device with another size than the schematic's / spirals.yaml
-#                                (MOS: w, l, ng; spiral: d, turns, w; cap: w, l)
-#   noring_<group>               leave out that group's p+ ring (S1, S2, B)
-#   nofeed_X2                    feed the M4/M3 gate line from the X2 spine at its top only (as before
-#                                session 10), without the per-row bridges
-set VARIANTS [split $KERF_VARIANT ,]
-proc variant {v} { return [expr {[lsearch -exact $::VARIANTS $v] >= 0}] }
-foreach v $VARIANTS {
-    if {[regexp {^set:([A-Za-z0-9_]+):([a-z]+)=([0-9.eE+-]+)$} $v -> dn key val]} {
-        if {![info exists DEV($dn)]} { puts stderr "driver.tcl: variant $v: no device $dn"; quit -noprompt }
-        dict set DEV($dn) $key $val
-        puts "KERF_VARIANT $dn $key=$val"
-    } elseif {![regexp {^noring_(S1|S2|B)$} $v] && $v ne "nofeed_X2"} {
-        puts stderr "driver.tcl: unknown variant $v"; quit -noprompt
-    }
-}
+# ------------------------------------------------------------------ the block's interface
+# The ports in the order of driver.sym (the block's subcircuit line). PIN makes each pin label a Magic
+# port whose index is the pin's place in this list; at the end the indices are read back from the drawn
+# cell (KERF_PORT lines), kerf.layout writes them into the GDS, and LVS compares that order with the
+# schematic's.
+set PORTS {VDD VSS RFIN RFOUT IBIAS}
 
 proc die {msg} { puts stderr "driver.tcl: $msg"; quit -noprompt }
 proc devp {name key} {
@@ -95,10 +83,12 @@ proc ST {x1 y1 x2 y2 lo hi} {
 # TopVia2 area (TopMetal1 and TopMetal2 enclosure 0.5 is inside the area)
 proc TV2 {x1 y1 x2 y2} { R via6 $x1 $y1 $x2 $y2 }
 proc PIN {name layer x y} {
+    set i [lsearch -exact $::PORTS $name]
+    if {$i < 0} { die "pin $name is not in PORTS" }
     set xx [g $x]; set yy [g $y]
     box $xx $yy $xx $yy
     label $name c $layer
-    port make
+    port make [expr {$i + 1}]
 }
 # p+ substrate ring (Activ + pSD + Cont + Metal1), outer corners x1,y1 x2,y2, side width wd
 proc PRING {x1 y1 x2 y2 wd} {
@@ -116,14 +106,6 @@ proc PRING {x1 y1 x2 y2 wd} {
                             [expr {$x2 - $h - 0.3}] [expr {$y1 + $h}] [expr {$x2 - $h}] [expr {$y2 - $h}]] {
         R psc $a $b $c $d
     }
-}
-proc PRING_METAL {x1 y1 x2 y2 wd} {
-    R m1 $x1 $y1 $x2 [expr {$y1 + $wd}]; R m1 $x1 [expr {$y2 - $wd}] $x2 $y2
-    R m1 $x1 $y1 [expr {$x1 + $wd}] $y2; R m1 [expr {$x2 - $wd}] $y1 $x2 $y2
-}
-# a group ring (or, for the noring_<grp> variant, its metal only)
-proc GRING {grp x1 y1 x2 y2} {
-    if {[variant noring_$grp]} { PRING_METAL $x1 $y1 $x2 $y2 0.8 } else { PRING $x1 $y1 $x2 $y2 0.8 }
 }
 
 # ------------------------------------------------------------------ device generators (kit)
@@ -485,9 +467,9 @@ R m6 $gx0 [expr {$gy1 + 2.0}] $xx0 [expr {$gy1 + 4.5}]
 # spine through a Metal2 bridge and a Metal2-TopMetal1 stack under the spine, at the row's own height
 # (the extracted view showed the single feed at the top as the largest loss of the driver: the 2 um
 # Metal2 gate line carried the 24 GHz gate current of all 110 gates over up to 60 um)
-foreach {dn nr} [expr {[variant nofeed_X2] ? {} : [list M4 $M4ROWS M3 $M3ROWS]}] {
+set yrow 16.0                   ;# the stack's bottom (y0 of mos_stack above); rows as mos_stack places them
+foreach {dn nr} [list M4 $M4ROWS M3 $M3ROWS] {
     set hy [dict get [mos_info $dn $nr] hy]
-    if {![info exists yrow]} { set yrow 16.0 }
     for {set r 0} {$r < $nr} {incr r} {
         set cy [expr {$yrow + $hy}]
         R m2 $gx0 [expr {$cy - 0.9}] [expr {$xx1 - 0.5}] [expr {$cy + 0.9}]
@@ -701,19 +683,19 @@ R m6 $ni0 $njy $ni1 36.0
 # ================================================================== guard rings (p+, VSS)
 # stage 1 (S1), stage 2 with MP2 (S2), bias (B1 + B2). Each ring is tied to VSS through its source bus
 # (Metal3 over the ring side, Via1 + Via2).
-proc ring_around {grp boxes m} {
+proc ring_around {boxes m} {
     set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
     foreach b $boxes {
         lassign $b a b_ c d
         set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b_)}]; set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
     }
     set r [list [expr {$x1 - $m}] [expr {$y1 - $m}] [expr {$x2 + $m}] [expr {$y2 + $m}]]
-    GRING $grp {*}$r
+    PRING {*}$r 0.8
     return $r
 }
-set rS1 [ring_around S1 [list [dict get $S1 box]] 2.0]
-set rS2 [ring_around S2 [list [dict get $S2 box] [dict get $P2 box]] 2.0]
-set rB  [ring_around B [list [dict get $B1 box] [dict get $B2 box]] 2.0]
+set rS1 [ring_around [list [dict get $S1 box]] 2.0]
+set rS2 [ring_around [list [dict get $S2 box] [dict get $P2 box]] 2.0]
+set rB  [ring_around [list [dict get $B1 box] [dict get $B2 box]] 2.0]
 foreach {r st} [list $rS1 $S1 $rS2 $S2 $rB $B1] {
     lassign [dict get $st sbus] sx0 sy0 sx1 sy1
     set yb [lindex $r 1]
@@ -733,6 +715,9 @@ set errs [drc listall why]
 set nerr 0
 foreach {why boxes} $errs { incr nerr [llength $boxes] }
 puts "MAGIC_DRC_TOTAL $nerr"
+# the block's interface as drawn: Magic's port indices, read back from the cell
+select top cell
+for {set i [port first]} {$i >= 0} {set i [port $i next]} { puts "KERF_PORT $i [port $i name]" }
 gds write $KERF_GDS
 puts "KERF_GDS_WRITTEN $KERF_GDS"
 quit -noprompt

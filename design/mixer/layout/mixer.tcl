@@ -11,7 +11,6 @@
 #                 No device size is typed in this script: every size, finger count, row count and
 #                 coordinate below is computed from these parameters.
 #   KERF_GDS      output GDS path
-#   KERF_VARIANT  optional, planted-fault builds only (see below); empty for the real block
 #
 # Floorplan (um, x = 0 is the axis between the two paths; path A (IFP, LOP) is drawn at x < 0, path B
 # (IFN, LON) at x > 0):
@@ -34,30 +33,23 @@
 # straps on Metal1..Metal5.
 
 # ------------------------------------------------------------------ inputs
-foreach v {KERF_PARAMS KERF_GDS KERF_VARIANT} {
+foreach v {KERF_PARAMS KERF_GDS} {
     if {![info exists $v]} {
-        if {[info exists ::env($v)]} { set $v $::env($v) } elseif {$v eq "KERF_VARIANT"} { set $v "" } else {
+        if {[info exists ::env($v)]} { set $v $::env($v) } else {
             puts stderr "mixer.tcl: $v is not set (environment or Tcl variable)"; quit -noprompt
         }
     }
 }
 source $KERF_PARAMS
 
-# Planted-fault variants (tests only; empty for the real block), comma separated:
-#   set:<device>:<key>=<value>   draw one device with another size than the schematic's
-#   noring_<group>               leave out that group's p+ ring (CORE, OTA_A, OTA_B, BIAS)
-set VARIANTS [split $KERF_VARIANT ,]
-proc variant {v} { return [expr {[lsearch -exact $::VARIANTS $v] >= 0}] }
+# ------------------------------------------------------------------ the block's interface
+# The ports in the order of mixer.sym (the block's subcircuit line). PIN makes each pin label a Magic port
+# whose index is the pin's place in this list; at the end the indices are read back from the drawn cell
+# (KERF_PORT lines), kerf.layout writes them into the GDS, and LVS compares that order with the
+# schematic's.
+set PORTS {VDD VSS IFP IFN LOP LON RFO IB}
+
 proc die {msg} { puts stderr "mixer.tcl: $msg"; quit -noprompt }
-foreach v $VARIANTS {
-    if {[regexp {^set:([A-Za-z0-9_]+):([a-z]+)=([0-9.eE+-]+)$} $v -> dn key val]} {
-        if {![info exists DEV($dn)]} { die "variant $v: no device $dn" }
-        dict set DEV($dn) $key $val
-        puts "KERF_VARIANT $dn $key=$val"
-    } elseif {![regexp {^noring_(CORE|OTA_A|OTA_B|BIAS)$} $v]} {
-        die "unknown variant $v"
-    }
-}
 
 proc devp {name key} {
     global DEV
@@ -103,10 +95,12 @@ proc STU {u1 y1 u2 y2 lo hi} { ST [expr {$::SX * $u1}] $y1 [expr {$::SX * $u2}] 
 # TopVia2 area (TopMetal1 and TopMetal2 enclosure 0.5 is inside the area)
 proc TV2 {x1 y1 x2 y2} { R via6 $x1 $y1 $x2 $y2 }
 proc PIN {name layer x y} {
+    set i [lsearch -exact $::PORTS $name]
+    if {$i < 0} { die "pin $name is not in PORTS" }
     set xx [g $x]; set yy [g $y]
     box $xx $yy $xx $yy
     label $name c $layer
-    port make
+    port make [expr {$i + 1}]
 }
 # p+ substrate ring (Activ + pSD + Cont + Metal1), outer corners x1,y1 x2,y2, side width wd
 proc PRING {x1 y1 x2 y2 wd} {
@@ -131,14 +125,6 @@ proc PBAR {x1 y1 x2 y2} {
     R m1 $x1 $y1 $x2 $y2
     set h [expr {(abs($y2 - $y1) - 0.3) / 2.0}]
     R psc [expr {min($x1, $x2) + $h}] [expr {min($y1, $y2) + $h}] [expr {max($x1, $x2) - $h}] [expr {max($y1, $y2) - $h}]
-}
-proc PRING_METAL {x1 y1 x2 y2 wd} {
-    R m1 $x1 $y1 $x2 [expr {$y1 + $wd}]; R m1 $x1 [expr {$y2 - $wd}] $x2 $y2
-    R m1 $x1 $y1 [expr {$x1 + $wd}] $y2; R m1 [expr {$x2 - $wd}] $y1 $x2 $y2
-}
-# a group ring (or, for the noring_<grp> variant, its metal only)
-proc GRING {grp x1 y1 x2 y2 wd} {
-    if {[variant noring_$grp]} { PRING_METAL $x1 $y1 $x2 $y2 $wd } else { PRING $x1 $y1 $x2 $y2 $wd }
 }
 
 # ------------------------------------------------------------------ device generators (kit)
@@ -593,7 +579,7 @@ proc drow {grp devs u0 yD below above} {
     set r0 [expr {$u0 - 1.2}]; set r1 [expr {$uend + 1.2}]
     set q0 [expr {$yD - 1.2}]; set q1 [expr {$ytop + 1.2}]
     set x0 [expr {$SX * $r0}]; set x1 [expr {$SX * $r1}]
-    GRING $grp [expr {min($x0, $x1)}] $q0 [expr {max($x0, $x1)}] $q1 0.6
+    PRING [expr {min($x0, $x1)}] $q0 [expr {max($x0, $x1)}] $q1 0.6
     if {![dict exists $tr BVSS]} { die "row $grp: no VSS track below" }
     lassign [dict get $tr BVSS] t0 t1
     set cu [expr {$uend + 0.9}]
@@ -894,9 +880,9 @@ foreach side {-1 1} {
 set SX 1
 # the ladder: outer ring and two rungs (p+), VSS stack on its vertical sides (Metal1..Metal5; Metal4 and
 # its vias left out where the gate exits (t3, Metal4) cross)
-GRING CORE [expr {-$uL1}] 0 $uL1 $yCT $LW
+PRING [expr {-$uL1}] 0 $uL1 $yCT $LW
 foreach rg [list $rung1 $rung2] {
-    if {[variant noring_CORE]} { R m1 [expr {-$uL1}] {*}[lindex $rg 0] $uL1 [lindex $rg 1] } else { PBAR [expr {-$uL1}] [lindex $rg 0] $uL1 [lindex $rg 1] }
+    PBAR [expr {-$uL1}] [lindex $rg 0] $uL1 [lindex $rg 1]
 }
 set gaps [list]
 foreach pl [list $PLN $PLP $PLS] { lappend gaps [dict get $pl t3] }
@@ -1224,6 +1210,9 @@ set errs [drc listall why]
 set nerr 0
 foreach {why boxes} $errs { incr nerr [llength $boxes] }
 puts "MAGIC_DRC_TOTAL $nerr"
+# the block's interface as drawn: Magic's port indices, read back from the cell
+select top cell
+for {set i [port first]} {$i >= 0} {set i [port $i next]} { puts "KERF_PORT $i [port $i name]" }
 gds write $KERF_GDS
 puts "KERF_GDS_WRITTEN $KERF_GDS"
 quit -noprompt

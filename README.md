@@ -36,7 +36,7 @@ and starts every tool with `PDK=ihp-sg13g2`.
 | `make corners [BLOCK=b]` | tt, ss, ff and the supply sweep 1.0–1.32 V |
 | `make mc [BLOCK=b]` | fixed-seed mismatch Monte Carlo |
 | `make short [BLOCK=b]` | the CI short form (the figures' `short:` entries) |
-| `make layout drc lvs [BLOCK=b]` | Magic layout, the kit's full KLayout DRC deck and its LVS, for attenuator, driver, mixer and the chain top (or one block) |
+| `make layout drc lvs [BLOCK=b]` | Magic layout, the kit's full KLayout DRC deck and its LVS, for attenuator, driver, mixer and the chain top (or one block); LVS also compares each device's size (the deck's own tolerance, 1e-6 of the mean), gate fingers, spirals and the block's port order (stated in each layout script, written into the GDS by `kerf.layout`) with the schematic's `.subckt` line |
 | `make pex [BLOCK=b]` | Magic RC extraction of every laid-out block and of the whole chain top (flat, checked device by device against the flattened schematic; capacitance rebuilt from Magic's `.ext`; a reduced copy for simulation, `kerf/pex.py`, `kerf/pexrc.py`) and the pre- vs post-layout figures at tt (`build/pex_<block>.md`) |
 | `python -m kerf.behav` | the chain's Verilog-A behavioural model (`design/chain/model/chain_beh.va`): fitted to the chain's tt runs, compiled with OpenVAF, run on the same benches; agreement table in `build/behav/chain_beh.md` |
 | `make png` | KLayout picture of the layout: `build/layout/chain/chain.png`, small copy `docs/chain_layout.png` |
@@ -56,7 +56,8 @@ kerf/            the kit: spec, corners, netlist (xschem), deck, run (ngspice vi
 design/<block>/  per block: <block>.sch/.sym, benches/*.sch, README.md; design/chain/spec.yaml is the specification table
 design/README.md the bench conventions the engine relies on
 hand/            hand analysis as code and its report
-tests/           pytest; tests/cases holds our own test inputs (a probe block, engine test tables, the frozen spec)
+tests/           pytest; tests/cases holds our own test inputs (a probe block, engine test tables, the frozen spec);
+                 tests/faults holds the planted layout faults, each a patch that a test applies to a copy of design/
 ```
 
 ## What `make main` prints today

@@ -40,7 +40,22 @@ The rppd generator's EXTBlock is missing from Magic 8.3.629's GDS. The kit's cif
 - **Inverters.** The six inverters sit in their own p+ ring on the left, with an n-well tap strip for VDD.
 - **Guard rings.** Each MOS group has a closed p+ substrate ring tied to VSS: leg P, leg N and the control block.
 
-## Planted-fault variants
-These variants are for tests only. Set them with `KERF_VARIANT`:
-- `noring_P`, `noring_N` or `noring_C` leaves out that group's p+ ring.
-- `set:<device>:<key>=<value>` draws one device at a size other than the schematic's.
+## The block's interface
+The script states its port order where it draws the pins: `set PORTS {VDD VSS INP INN OUTP OUTN B0 B1 B2}`, the order of `attenuator.sym`. `PIN` makes each pin label a Magic port whose index is the pin's place in that list, and stops on a name that is not in it. Before writing the GDS the script reads Magic's port indices back from the drawn cell (`KERF_PORT <index> <name>`). `kerf.layout` writes them into the GDS as a property of each pin text, and LVS (`kerf.lvs`) compares that order with the schematic's `.subckt` line, name by name. The kit deck pairs pins by name only, so it cannot see a swap.
+
+## Planted faults and damaged copies
+Nothing in the script builds a fault. Each planted layout fault is a patch in `tests/faults/` that a test applies to a copy of `design/` (`kerf.plant.apply_patch`); the patch's first line says that it is a deliberate test bug. The check that must catch each:
+
+| fault (tests/faults/) | drawn wrong | caught by |
+|---|---|---|
+| `attenuator_ra0p_drawn_longer.patch` | shunt resistor RA0P 3.2 µm long (schematic 2.8) | LVS: `l layout 3.2 vs schematic 2.8` on RA0P |
+| `attenuator_mb1n_drawn_narrower.patch` | bypass switch MB1N 392 µm wide (schematic 400) | LVS: `W layout 392 vs schematic 400` on MB1N |
+| `attenuator_mb1n_one_step_wide.patch` | MB1N one finger step wide, 400.8 µm | LVS: `W layout 400.8 vs schematic 400` |
+| `attenuator_rs0p_one_step_wide.patch` | series resistor RS0P one grid step wide, 20.01 µm | LVS: `w layout 20.01 vs schematic 20` |
+| `attenuator_mc2p_fewer_fingers.patch` | MC2P with 40 fingers (schematic 48), same total W | LVS finger count (the deck alone passes it) |
+| `attenuator_leg_n_without_ring.patch` | leg N without its p+ ring (Metal1 kept) | guard-ring check: leg N's switches |
+| `attenuator_ports_inp_inn_swapped.patch` | the layout states INN before INP | LVS port order (the deck alone passes it) |
+| `attenuator_no_port_readback.patch` | no port indices read back | `kerf.layout.build` refuses: no port order |
+| `attenuator_b2_not_in_ports.patch` | B2 drawn but left out of PORTS | the script stops: `pin B2 is not in PORTS` |
+
+`tests/test_layout.py` also damages a copy of the block's LVS reference netlist, against the block's own GDS (whose full DRC is clean in the same module): the series resistor RS0P's `w` 1.5e-6 off its 20 µm, larger and smaller, fails LVS with the device line; 0.5e-6 off, each side, passes (the size tolerance is the kit deck's own, 1e-6 of the mean); INP and INN swapped in the `.subckt` line fail with `port order: INN and INP swapped`, which the deck's own verdict (PASS) misses. The undamaged copy passes. GDS edits of a copy (a Metal1 shape too close, OUTP shorted to OUTN, INP cut open, a ring removed or broken) are in the same file.

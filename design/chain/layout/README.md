@@ -68,9 +68,23 @@ The script reads these copies with `gds readonly true`, so Magic writes each blo
   - spiral calls stay calls.
 - The layout keeps its hierarchy. The kit deck's `align` flattens every layout cell that has no counterpart in the flat reference, which is all of ours. No cell is a black box, and every device of every block is compared for W/L and fingers.
 - The mixer's tied-off dummies are recognised as they are in the mixer's own LVS.
+- The port order is compared too (see below).
 
-## Planted fault (tests/test_layout_chain.py)
-- The variant `KERF_VARIANT=open_rf` leaves out the RFO → RFIN line. LVS then fails on net `RFI`.
+## Port order
+The script states the chain's port order where it draws the pins: `set PORTS {VDD VSS IFP IFN LOP LON RFOUT B0 B1 B2 IREF}`, the order of `chain.sym`. `PIN` makes each pin label a Magic port whose index is the pin's place in that list, and stops on a name that is not in it. A port with several labels gets the same index on each: `VDD` (left edge, bottom edge, right edge) and `VSS` (bottom edge, right edge). Before writing the GDS the script reads Magic's port indices back from the drawn cell (`KERF_PORT <index> <name>`). `kerf.layout` writes them into the GDS as a property of each pin text, and LVS (`kerf.lvs`) compares that order with the `.subckt chain` line, name by name. The kit deck pairs pins by name only, so it cannot see a swap.
+
+## Planted fault and damaged copies (tests/test_layout_chain.py)
+Nothing in the script builds a fault. The planted layout fault is a patch in `tests/faults/` that the test applies to a copy of `design/` (`kerf.plant.apply_patch`); the patch's first line says that it is a deliberate test bug. The copy holds the chain, its three blocks (built again from the copy) and `design/spiral/` (the symbol the mixer's and the driver's schematics call).
+
+| fault (tests/faults/) | drawn wrong | caught by |
+|---|---|---|
+| `chain_rf_line_open.patch` | the mixer RFO → driver RFIN TopMetal2 line left out | LVS: `net RFI <-> layout $1.RFO: Mismatch`, the driver's `RFIN` an unpaired net of its own |
+
+The tests also damage a copy of the chain's LVS reference netlist (xschem's hierarchical netlist of `chain.sch`, flattened by `kerf.lvs`), against the chain's own GDS (whose full DRC is clean in the same module; its sha256 is taken when that DRC runs and compared):
+- the splitter nmos MN1's `w` 1.5e-6 off its 8 µm, larger and smaller: LVS fails with `device MN1 <-> layout $1 (sg13_lv_nmos): W layout 8 vs schematic 8.000012` (7.999988 for smaller);
+- 0.5e-6 off, each side: LVS passes (the size tolerance is the kit deck's own, 1e-6 of the mean);
+- IFP and IFN swapped in the `.subckt chain` line: LVS fails with the one line `port order: IFN and IFP swapped (...)`, which the deck's own verdict (PASS) misses;
+- the undamaged copy passes, with the layout's port order equal to the `.subckt` line's.
 
 ## Found on the way
 - Before this change, the mixer's `drow` put each gate riser at the device centre. With an even finger count that point lies between two gate-contact pads of the strap, which left 0.15 µm Metal2 notches (M2.b): 20 markers in the mixer (its 2-finger OTA loads and a 2-finger device near the axis).

@@ -14,10 +14,13 @@ Results on this machine (Magic 8.3.629, KLayout 0.30.8):
 |---|---|---|
 | layout | 499.0 × 447.0 µm = **0.223 mm²** (bounding box; most of it the five spirals' IND keep-outs; 470.5 µm wide until L_DRV_IN grew to 100 µm in session 10) | Magic 1.6 s |
 | DRC | **0 markers**, 893 rules: main deck, sg13g2_maximal, recommended, antenna (density/fill skipped) | 27 s |
-| LVS | **PASS**: 21 devices, 12 nets, 5 pins. W/L and gate fingers per MOS, w/l per cap and rppd, and spiral geometry against `spirals.yaml` | 6 s |
+| LVS | **PASS**: 21 devices, 12 nets, 5 pins. W/L and gate fingers per MOS, w/l per cap and rppd, spiral geometry against `spirals.yaml`, and the port order | 6 s |
 | guard rings | every MOS group is inside a closed p+ ring tied to VSS | 1 s |
 
-`tests/test_layout_driver.py` runs all of the above plus the planted faults. It takes about 85 s, with one shared DRC run.
+`tests/test_layout_driver.py` runs all of the above plus the planted faults and the damaged LVS references: 19 tests, 33 s with `pytest -n 2` on this machine shared with other jobs, with one shared DRC run.
+
+## The block's interface (port order)
+`driver.tcl` states the ports in the order of `design/driver/driver.sym`: `set PORTS {VDD VSS RFIN RFOUT IBIAS}`. `PIN` makes each pin label a Magic port whose index is the pin's place in that list, and stops on a pin that is not in it. Before `gds write` the script reads Magic's port indices back from the drawn cell and prints them (`KERF_PORT <i> <name>`). `kerf.layout` writes them into the GDS as text properties, and `kerf.lvs` compares that order with the reference's `.subckt` line (a mismatch reads `port order: A and B swapped (...)`). The kit deck pairs pins by name only, so this comparison is the one that sees a swap.
 
 ## Where the sizes come from
 The script contains no device size.
@@ -135,20 +138,30 @@ The kit's limits for Metal1–Metal5 were not at hand in readable form here; the
 
 Check both against the spec's Metal2 limit before tape-out.
 
-## Planted-fault variants (tests only, `KERF_VARIANT`, comma separated)
-- `set:<device>:<key>=<value>` draws one device at another size than the schematic or `spirals.yaml` gives. MOS keys: w, l, ng. Spiral keys: d, turns, w.
-- `noring_S1`, `noring_S2` or `noring_B` leaves out that group's p+ ring; its metal stays.
+## Planted faults
+Nothing in the script builds a fault. Each planted layout fault is a unified diff of `driver.tcl` under `tests/faults/`, whose first line says that it is a deliberate test bug. The tests apply it to a copy of `design/` (the driver and the spiral symbol its schematic instantiates) with `tests/damage.py` (`patched_build`, `kerf.plant.apply_patch`) and build that copy. When the switch was removed (2026-12-17), a KLayout XOR of every layer (and of the texts) found each patched build identical to what the script's former environment switch drew for the same fault, and the real layout identical to the one drawn before; that comparison was run once by hand and is not a test.
 
-Results (tests/test_layout_driver.py):
+Results (tests/test_layout_driver.py, and tests/test_pex.py for the gate feed):
 
-| fault | caught by |
+| fault (tests/faults/) | drawn wrong | caught by |
+|---|---|---|
+| `driver_m4_fewer_fingers.patch` | M4 with 90 fingers and W 225 µm (schematic 100 fingers, 250 µm) | LVS: `device M4 <-> layout $4 (sg13_lv_nmos): W layout 225 vs schematic 250; fingers layout 90 vs schematic ng=100 m=1` |
+| `driver_m4_drawn_narrower.patch` | M4 240 µm wide (schematic 250) | LVS: `device M4 <-> layout $4 (sg13_lv_nmos): W layout 240 vs schematic 250` |
+| `driver_lres_smaller_diameter.patch` | LRES with inner diameter 50 µm (`spirals.yaml`: 59.8) | LVS, deck status FAIL too: `device LRES <-> layout $13 (spiral L_RES): outer diameter layout 86.200 vs spirals.yaml 96 um (inner: layout 50.202, yaml 59.8)` |
+| `driver_lres_one_turn.patch` | LRES with 1 turn (`spirals.yaml`: 2) | LVS, the turns comparison against `spirals.yaml` (`kerf.lvs.spiral_problems`): `device LRES <-> layout $13 (spiral L_RES): turns layout 1 vs spirals.yaml 2; outer diameter layout 75.800 vs spirals.yaml 96 um (inner: layout 59.806, yaml 59.8)` |
+| `driver_stage2_without_ring.patch` | stage 2 (M4, M3, MP2) without its p+ ring; the ring's Metal1 and its taps stay | guard-ring check: 2 MOS groups without a closed p+ ring |
+| `driver_x2_gate_feed_top_only.patch` | the M4/M3 gate line fed from the X2 spine at its top only, without the per-row bridges (LVS passes it: the gate line is one net either way) | `tests/test_pex.py::test_extracted_driver_gain_needs_the_per_row_gate_feed`: the extracted driver's peak S21 at tt must fall by more than 2 dB |
+| `spirals.yaml` edited in a copy (L_DRV_OUT d_out 114 → 120), the layout unchanged | — | LVS of the real GDS: `LO ... vs spirals.yaml 120` |
+
+## The LVS reference damaged in a copy (tests/test_layout_driver.py)
+The block's own GDS (the one the module's full DRC run passed, by its sha256) is checked against a copy of its xschem LVS netlist, damaged by `tests/damage.py`:
+
+| copy | caught by |
 |---|---|
-| `set:M4:ng=90,set:M4:w=225` (M4 with 90 fingers) | LVS: `W layout 225 vs schematic 250; fingers layout 90 vs schematic ng=100` |
-| `set:M4:w=240` | LVS: `W layout 240 vs schematic 250` |
-| `set:LRES:d=50` (inner diameter 50 instead of 59.8) | LVS, deck status FAIL too: `outer diameter layout 86.200 vs spirals.yaml 96` |
-| `set:LRES:turns=1` | LVS (our comparison; the deck does not compare nr_r): `turns layout 1 vs spirals.yaml 2` |
-| `spirals.yaml` edited (L_DRV_OUT d_out 114 → 120) with the layout unchanged | LVS of the real GDS: `LO ... vs spirals.yaml 120` |
-| `noring_S2` | guard-ring check |
+| undamaged | passes LVS: 21 devices; ports `VDD VSS RFIN RFOUT IBIAS` in the layout, the build and the `.subckt` line |
+| the MIM capacitor CC's `w` (37.4 µm) 1.5 × `SIZE_REL` (1e-6) larger, and smaller | LVS: `device CC <-> layout $6 (cap_cmim): w layout 37.4 vs schematic 37.4000561` (`37.3999439` for smaller) |
+| CC's `w` 0.5 × `SIZE_REL` larger, and smaller | passes LVS (inside the tolerance) |
+| RFIN and RFOUT swapped in the `.subckt` line | LVS, one line only: `port order: RFOUT and RFIN swapped (the schematic's .subckt line has RFOUT at position 3 and RFIN at 4; the layout has RFIN at 3 and RFOUT at 4)`; the deck's own status is PASS |
 
 ## Open points
 - **Area.** The five spirals' keep-outs take half of the 0.21 mm². The generator draws each one 30 µm beyond the coil.

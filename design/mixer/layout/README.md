@@ -14,10 +14,13 @@ Results on this machine (Magic 8.3.629, KLayout 0.30), with the schematic as of 
 |---|---|---|
 | layout | 190.5 × 419.1 µm = **0.080 mm²** (bounding box; 0.032 mm² of it is the spiral's 180 µm keep-out; 189.9 × 400.3 µm until the IF pair became 450/0.2 µm in session 10) | Magic 3 s |
 | DRC | **0 markers**, 893 rules: main deck, sg13g2_maximal, recommended, antenna (density/fill skipped) | 26–40 s |
-| LVS | **PASS**: 46 devices, 29 nets, 8 pins; W/L and fingers per MOS, w/l per cap and rppd, the spiral against `spirals.yaml`; plus 2 tied-off dummy groups | 13 s (two deck runs) |
+| LVS | **PASS**: 46 devices, 29 nets, 8 pins; W/L and fingers per MOS, w/l per cap and rppd, the spiral against `spirals.yaml`; the port order; plus 2 tied-off dummy groups | 13 s (two deck runs) |
 | guard rings | every MOS group inside a closed p+ ring tied to VSS | 1 s |
 
-`tests/test_layout_mixer.py` runs all of the above plus the planted faults and a changed schematic: 14 tests, 135–175 s (machine load), one shared DRC run of the real layout plus one of the spacing fault.
+`tests/test_layout_mixer.py` runs all of the above plus the planted faults, a changed schematic and the damaged LVS references: 21 tests, 64–71 s (two runs) with `pytest -n 2` on this machine shared with other jobs (14 tests took 135–175 s in one process before), one shared DRC run of the real layout plus one of the spacing fault. One LVS run of the mixer takes about 6 s (two deck runs).
+
+## The block's interface (port order)
+`mixer.tcl` states the ports in the order of `design/mixer/mixer.sym`: `set PORTS {VDD VSS IFP IFN LOP LON RFO IB}`. `PIN` makes each pin label a Magic port whose index is the pin's place in that list, and refuses a pin that is not in it. Before `gds write` the script reads Magic's port indices back from the drawn cell and prints them (`KERF_PORT <i> <name>`). `kerf.layout` writes them into the GDS as text properties, and `kerf.lvs` compares that order with the reference's `.subckt` line (a mismatch reads `port order: A and B swapped (...)`). The kit deck pairs pins by name only, so this comparison is the one that sees a swap.
 
 ## Where the sizes come from
 The script types no size. `kerf.layout` writes `params.tcl` from the xschem LVS netlist (and `spirals.yaml` for `LM`, model `L_MIX_OUT`), and the script computes everything from it: row counts, finger counts per unit, positions, bus offsets, the heights of the cap column, the rows of small devices. Re-running `python -m kerf.layout --block mixer` picks up a tuned schematic (the build is cached on the hash of script and parameters). While this layout was written the LO pair was re-tuned from 80 µm/32 fingers to 65 µm/26 (13 fingers per unit, an odd count); the script followed without a change. `test_layout_follows_a_changed_schematic` plants a copy of `design/` with 8 more switch fingers and checks LVS on the re-built layout.
@@ -113,13 +116,21 @@ The bottom channel: the rows drop onto their lines on Metal3 from above, and the
 | IF+ and IF− shorted | a TopMetal2 loop outside the block from the IFP pin route to the IFN pin route | LVS (IFP/IFN mismatches) |
 | metal spacing below its rule | a 0.10 µm slit cut 1 µm into path A's inner bus (Metal2) | DRC, M2.b only |
 | a net opened | A1's join cut at the axis (Metal4) | LVS (A1 split) |
-| a key device mis-sized | variant `set:MSA:w=…,set:MSB:w=…` (both units of the pair: 90 %) | LVS: `W layout 90 vs schematic 100` on MSA and MSB |
-| a guard ring removed | variant `noring_CORE` (the ladder drawn as metal only) | guard-ring check: both halves of the IF pair |
+| a key device mis-sized | `tests/faults/mixer_switch_pair_drawn_narrower.patch`: MSA and MSB (both units of the pair) drawn 90 µm wide, schematic 100 µm; the test checks that the patch's width is 90 % of the schematic's | LVS: `device MSA <-> layout $3 (sg13_lv_nmos): W layout 90 vs schematic 100`, the same for MSB |
+| a guard ring removed | `tests/faults/mixer_core_without_ring.patch`: the core's ladder ring and rungs drawn as Metal1 only (no Activ, pSD, Cont) | guard-ring check: both halves of the IF pair (200 gate fingers each) without a closed p+ ring |
 | schematic changed | planted `design/` copy, switches with 8 more fingers | must still pass LVS |
 
-Variants (`KERF_VARIANT`, comma separated, tests only) are:
-- `set:<device>:<key>=<value>`;
-- `noring_CORE`, `noring_OTA_A`, `noring_OTA_B`, `noring_BIAS`.
+A planted layout fault is a unified diff of `mixer.tcl` under `tests/faults/`. Its first line says that it is a deliberate test bug. The tests apply it to a copy of `design/` (the mixer and the spiral its schematic instantiates) with `tests/damage.py` (`patched_build`, `kerf.plant.apply_patch`) and build that copy. The script itself has no fault switch. When the switch was removed (2026-12-17), a KLayout XOR of every layer (and of the texts) found each patched build identical to what the script's former environment switch drew for the same fault, and the real layout identical to the one drawn before; that comparison was run once by hand and is not a test.
+
+## The LVS reference damaged in a copy (tests/test_layout_mixer.py)
+The block's own GDS (the one the module's full DRC run passed, by its sha256) is checked against a copy of its xschem LVS netlist, damaged by `tests/damage.py`:
+
+| copy | caught by |
+|---|---|
+| undamaged | passes LVS: 46 devices; ports `VDD VSS IFP IFN LOP LON RFO IB` in the layout, the build and the `.subckt` line |
+| MPA's `l` (0.2 µm) 1.5 × `SIZE_REL` (1e-6) larger, and smaller | LVS: `device MPA <-> layout $7 (sg13_lv_pmos): L layout 0.2 vs schematic 0.2000003` (`0.1999997` for smaller); the deck itself fails too, with net lines for A1, GPA and VDD |
+| MPA's `l` 0.5 × `SIZE_REL` larger, and smaller | passes LVS (inside the tolerance) |
+| LOP and LON swapped in the `.subckt` line | LVS, one line only: `port order: LON and LOP swapped (the schematic's .subckt line has LON at position 5 and LOP at 6; the layout has LOP at 5 and LON at 6)`; the deck's own status is PASS |
 
 The script prints `KERF_INFO` lines (core width, join band, side window, bus position, rows per pair). `kerf.layout.script_info` reads them so that the tests never retype a coordinate.
 
