@@ -435,7 +435,9 @@ def _close(a: float, b: float, rel: float = SIZE_REL) -> bool:
 # Spiral parameters as the kit deck extracts them from the inductor device (custom_extractor.lvs,
 # calc_ind_params): w = min TopMetal2 width, s = min TopMetal2 space inside the spiral, nr_r = number of
 # TopMetal2 pieces, d = (outer extent) - 2(nr_r-1)s - 2 nr_r w. The deck itself compares w, s, d within
-# 5 % and not nr_r. Here the drawn geometry is compared with design/spirals.yaml more tightly: turns
+# 5 % and nr_r with KLayout's default 1e-6 (the parameters it names no tolerance for; a reference with nr_r=3
+# against the driver's 2-turn L_RES, all else equal, fails the deck: run by hand on 2026-12-17). Here the
+# drawn geometry is compared with design/spirals.yaml, and more tightly than the deck's 5 %: turns
 # exactly, width and outer diameter (the extent, d + 2(n-1)s + 2nw, independent of the measured s) within
 # 0.5 %; s within the deck's 5 %, because the deck measures the minimum TopMetal2 space, which at
 # Magic's crossover is the TM2.b minimum 2.0 um rather than the ring pitch space (design/driver/layout/README.md).

@@ -70,7 +70,7 @@ Nothing else of the cell is touched. The deck then:
 
 **Terminal order.** The deck orders the two ports by x: the left one is terminal 1. So every spiral is placed with LA on the left. The top row is drawn as generated, with the leads down. The bottom row is mirrored in y, never rotated.
 
-**Comparison.** The deck compares w, s and d within 5 % and does not compare `nr_r`. `kerf.lvs.spiral_problems` adds a comparison against `spirals.yaml`:
+**Comparison.** The deck compares w, s and d within 5 %, and `nr_r` with KLayout's default 1e-6 (a reference with `nr_r=3` against the 2-turn L_RES, all else equal, failed the deck in a run by hand on 2026-12-17). `kerf.lvs.spiral_problems` adds a comparison against `spirals.yaml`:
 - turns exactly;
 - width and outer diameter within 0.5 %;
 - space within the deck's 5 %.
