@@ -17,9 +17,10 @@ make test    # sets up .venv, runs the test suite (CI runs this through .ci/run,
 
 `make test` runs two test files at a time (pytest-xdist, `--dist loadfile`), so that a layout, DRC or LVS
 test overlaps a simulating one; every run, netlist, layout and extraction folder is locked per worker. On a
-clean clone `.ci/run` took 23.5 min on 2 cores (`taskset -c 0,1`, 45 CPU-minutes; 2026-12-17, 542 tests, at
-commit 9790903, on a host where the same suite had taken 51.7 min on 2 cores with 457 tests on an earlier host
-of the same kind); the chain's short-form transients are most of it.
+clean clone `.ci/run` took 23.5 min on 2 cores (`taskset -c 0,1`, 45 CPU-minutes; 2026-12-17, 542 tests at
+commit 9790903); an earlier measurement the same day, 457 tests, had given 51.7 min on 2 cores (99 CPU-minutes)
+on the machine of that session; the difference was not investigated. The chain's short-form transients are most
+of it.
 
 Each one creates `.venv` with `python3 -m venv` and `pip install -e .[test]` (numpy, scipy, sympy,
 scikit-rf, spicelib, pyyaml, matplotlib, jinja2, pytest), checks that `PDK_ROOT` holds `ihp-sg13g2`,
