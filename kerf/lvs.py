@@ -132,14 +132,20 @@ def load_spiral_table(design_root: Path | None = None) -> dict | None:
     return load_spirals(yml)
 
 
-def _top_lines(text: str) -> list[str]:
-    """Joined lines of the block's own .subckt (stub subcircuits xschem appends, e.g. spiral, are dropped)."""
+def joined_lines(text: str) -> list[str]:
+    """The lines of a SPICE netlist with every continuation line (`+ ...`) joined to the line before it."""
     lines: list[str] = []
     for raw in text.splitlines():
         if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
+            lines[-1] += " " + raw[1:].strip()
         else:
             lines.append(raw)
+    return lines
+
+
+def _top_lines(text: str) -> list[str]:
+    """Joined lines of the block's own .subckt (stub subcircuits xschem appends, e.g. spiral, are dropped)."""
+    lines = joined_lines(text)
     out, state = [], "before"          # before -> top -> after (the first .subckt is the block)
     for ln in lines:
         low = ln.strip().lower()
@@ -244,12 +250,7 @@ HIER_SEP = "/"
 
 def _subckts(text: str) -> dict[str, tuple[list[str], list[str]]]:
     """name -> (ports, body lines) of every .subckt (continuation lines joined, comments dropped)."""
-    lines: list[str] = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw)
+    lines = joined_lines(text)
     out: dict[str, tuple[list[str], list[str]]] = {}
     cur = None
     for ln in lines:
@@ -346,12 +347,7 @@ def reference_cdl(text: str, ground: str = "VSS", spirals: dict | None = None) -
             lines.append(ln)
         lines.append(".ends")
     else:
-        lines = []
-        for raw in text.splitlines():
-            if raw.startswith("+") and lines:
-                lines[-1] += " " + raw[1:].strip()
-            else:
-                lines.append(raw)
+        lines = joined_lines(text)
     out = []
     for ln in lines:
         if ln[:1] in "Rr":
@@ -436,7 +432,7 @@ def _close(a: float, b: float, rel: float = SIZE_REL) -> bool:
 # calc_ind_params): w = min TopMetal2 width, s = min TopMetal2 space inside the spiral, nr_r = number of
 # TopMetal2 pieces, d = (outer extent) - 2(nr_r-1)s - 2 nr_r w. The deck itself compares w, s, d within
 # 5 % and nr_r with KLayout's default 1e-6 (the parameters it names no tolerance for; a reference with nr_r=3
-# against the driver's 2-turn L_RES, all else equal, fails the deck: run by hand on 2026-12-17). Here the
+# against the driver's 2-turn L_RES, all else equal, gave the deck's Status FAIL on 2026-12-17). Here the
 # drawn geometry is compared with design/spirals.yaml, and more tightly than the deck's 5 %: turns
 # exactly, width and outer diameter (the extent, d + 2(n-1)s + 2nw, independent of the measured s) within
 # 0.5 %; s within the deck's 5 %, because the deck measures the minimum TopMetal2 space, which at
@@ -582,10 +578,10 @@ def layout_ports(gds: Path, cell: str) -> tuple[list[str], list[str]]:
 
 def subckt_line_ports(text: str, where: str = "netlist") -> list[str]:
     """The ports of the first .subckt of a netlist, in order (continuation lines joined)."""
-    m = re.search(r"^\.subckt\s+\S+((?:[^\n]*)(?:\n\+[^\n]*)*)", text, re.M | re.I)
-    if not m:
+    subs = _subckts(text)
+    if not subs:
         raise KerfError(where, "no .subckt line in the reference netlist")
-    return [t for t in m.group(1).replace("\n+", " ").split() if "=" not in t]
+    return [t for t in next(iter(subs.values()))[0] if "=" not in t]
 
 
 def port_order_problems(ref: list[str], lay: list[str], other: str = "the layout") -> list[str]:
@@ -642,14 +638,8 @@ class TiedDummy:
 
 def tied_dummies(extracted: str, nets: set[str]) -> list[TiedDummy]:
     """MOS devices of a KLayout-extracted SPICE netlist whose four terminals are all on one of `nets`."""
-    lines: list[str] = []
-    for raw in extracted.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
     out = []
-    for ln in lines:
+    for ln in joined_lines(extracted):
         toks = ln.split()
         if len(toks) < 6 or not toks[0].upper().startswith("M"):
             continue

@@ -6,7 +6,9 @@
 - reference_copy: the block's LVS reference netlist (xschem in LVS mode, exactly what kerf.lvs.run_lvs
   compares with) written to a file, which run_lvs takes in place of the schematic;
 - resized / swapped: that copy with one device's w or l scaled (by a factor just past or just inside the
-  LVS size tolerance kerf.lvs.SIZE_REL) or with two ports swapped in the block's .subckt line.
+  LVS size tolerance kerf.lvs.SIZE_REL) or with two ports swapped in the block's .subckt line;
+- the checks each block's layout tests make on those copies (undamaged_copy_passes, size_past_fails,
+  size_inside_passes, swap_fails, same_gds_as_drc), one body for the four laid-out blocks.
 
 The GDS stays the block's own in every damaged-reference case, so DRC of it is the block's own DRC run.
 """
@@ -53,21 +55,11 @@ def reference_copy(block: str, out_dir: Path, design_root: Path | None = None) -
     return out
 
 
-def _joined(text: str) -> list[str]:
-    lines: list[str] = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw)
-    return lines
-
-
 def resized(ref: Path, dst: Path, subckt: str, device: str, key: str, factor: float) -> tuple[float, float]:
     """Copy ref to dst with `key` (w or l) of the instance line `device` (its netlist name, e.g. MMB1N,
     RRS0P, CCC) in .subckt `subckt` multiplied by factor; returns (old, new) in um."""
     out, inside, hits, old_new = [], False, 0, (0.0, 0.0)
-    for ln in _joined(ref.read_text()):
+    for ln in lvs.joined_lines(ref.read_text()):
         s = ln.strip()
         if s.lower().startswith(".subckt"):
             inside = s.split()[1] == subckt
@@ -96,3 +88,54 @@ def swapped(ref: Path, dst: Path, subckt: str, a: str, b: str) -> list[str]:
     ports[i], ports[j] = ports[j], ports[i]
     dst.write_text(text[:m.start(1)] + " ".join(ports) + text[m.end(1):])
     return ports
+
+
+# ---------------------------------------------------------------- the checks on damaged references
+def lvs_with(built: layout.LayoutBuild, ref: Path, tmp_path: Path) -> lvs.LvsResult:
+    """LVS of the block's own GDS against the reference netlist `ref`."""
+    return lvs.run_lvs(built.gds, built.cell, ref, tmp_path / "lvs")
+
+
+def undamaged_copy_passes(built, reference: Path, tmp_path: Path, devices: int) -> lvs.LvsResult:
+    r = lvs_with(built, reference, tmp_path)
+    assert r.passed, r.summary()
+    assert r.devices == devices, r.summary()
+    assert r.ports == built.ports == lvs.subckt_line_ports(reference.read_text())
+    return r
+
+
+def size_past_fails(built, reference: Path, tmp_path: Path, device: str, key: str, shown: str, side: int) -> None:
+    """`key` of `device` (netlist name) 1.5 x SIZE_REL off on `side`: LVS fails with the device's line, whose
+    parameter is named `shown` (W/L for a MOS, w/l otherwise) and which gives both sizes."""
+    old, new = resized(reference, tmp_path / "ref.spice", built.cell, device, key, 1 + side * PAST * lvs.SIZE_REL)
+    r = lvs_with(built, tmp_path / "ref.spice", tmp_path)
+    assert not r.passed
+    line = [m for m in r.mismatches if m.startswith(f"device {device[1:]} ")]
+    assert len(line) == 1 and line[0].endswith(f"{shown} layout {old:.10g} vs schematic {new:.10g}"), r.summary()
+
+
+def size_inside_passes(built, reference: Path, tmp_path: Path, device: str, key: str, side: int) -> None:
+    """`key` of `device` 0.5 x SIZE_REL off on `side`: LVS passes."""
+    old, new = resized(reference, tmp_path / "ref.spice", built.cell, device, key, 1 + side * INSIDE * lvs.SIZE_REL)
+    assert new != old
+    r = lvs_with(built, tmp_path / "ref.spice", tmp_path)
+    assert r.passed, r.summary()
+
+
+def swap_fails(built, reference: Path, tmp_path: Path, a: str, b: str) -> None:
+    """Ports a and b swapped in the .subckt line: LVS fails with exactly one line, naming the two in the damaged
+    reference's order, while the deck's own verdict (pins paired by name) is PASS."""
+    ports = swapped(reference, tmp_path / "ref.spice", built.cell, a, b)
+    first, second = sorted((a, b), key=ports.index)
+    r = lvs_with(built, tmp_path / "ref.spice", tmp_path)
+    assert not r.passed
+    assert len(r.mismatches) == 1 and r.mismatches[0].startswith(f"port order: {first} and {second} swapped"), r.summary()
+    assert r.status_line == "PASS"          # the deck pairs pins by name: its own verdict misses the swap
+
+
+def same_gds_as_drc(built, drc_run) -> None:
+    """The damage is in the reference alone: the GDS of the damaged-reference cases is the one the module's full
+    DRC run passed (drc_run: (DRC result, sha256 of the GDS when it ran))."""
+    r, digest = drc_run
+    assert r.passed and r.total == 0, r.summary()
+    assert sha256(built.gds) == digest

@@ -433,3 +433,21 @@ def test_lvs_reference_with_a_missing_symbol_is_an_error(tmp_path):
     with pytest.raises(KerfError) as e:
         lvs.lvs_netlist(root / "driver" / "driver.sch", tmp_path / "xschem", root)
     assert "symbol spiral not found on the xschem library path" in str(e.value) and "\n" not in str(e.value)
+
+
+@pytest.mark.parametrize("log, expect", [
+    ("KERF_PORT 1 VDD\nKERF_PORT x VSS\n", "unreadable port line 'KERF_PORT x VSS'"),
+    ("KERF_PORT 1 VDD\nKERF_PORT 2\n", "unreadable port line 'KERF_PORT 2'"),
+    ("KERF_PORT 1 VDD\nKERF_PORT 1 VSS\n", "Magic port index 1 is both VDD and VSS"),
+    ("KERF_PORT 1 VDD\nKERF_PORT 2 VDD\n", "pin VDD has two Magic port indices"),
+    ("MAGIC_DRC_TOTAL 0\n", "the script printed no KERF_PORT line"),
+])
+def test_garbled_port_read_back_is_an_error(log, expect):
+    from kerf.errors import KerfError
+    with pytest.raises(KerfError) as e:
+        layout.script_ports(log, "x.tcl")
+    assert expect in str(e.value), str(e.value)
+
+
+def test_port_read_back_in_index_order():
+    assert layout.script_ports("KERF_PORT 2 VSS\nKERF_PORT 1 VDD\nother line\n", "x.tcl") == {2: "VSS", 1: "VDD"}

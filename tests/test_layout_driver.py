@@ -171,7 +171,7 @@ def test_fault_stage2_without_guard_ring_fails_ring_check(tmp_path):
 # The block's own GDS against a copy of its LVS reference netlist, damaged two ways; the undamaged copy must
 # pass. The size damage is on a MIM capacitor (the attenuator's tests damage an rppd), on both sides of the
 # tolerance.
-RESIZED = ("CCC", "w")          # coupling capacitor CC (D2 - X2), w = 37.4 um
+RESIZED = ("CCC", "w", "w")     # coupling capacitor CC (D2 - X2), w = 37.4 um (netlist name, key, line)
 
 
 @pytest.fixture(scope="module")
@@ -179,48 +179,24 @@ def reference(tmp_path_factory):
     return damage.reference_copy(BLOCK, tmp_path_factory.mktemp("ref"))
 
 
-def _lvs_ref(built, ref: Path, tmp_path: Path) -> lvs.LvsResult:
-    return lvs.run_lvs(built.gds, BLOCK, ref, tmp_path / "lvs")
-
-
 def test_undamaged_reference_copy_passes_lvs(built, reference, tmp_path):
-    r = _lvs_ref(built, reference, tmp_path)
-    assert r.passed, r.summary()
-    assert r.devices == 21 and r.ports == built.ports == lvs.subckt_line_ports(reference.read_text())
+    damage.undamaged_copy_passes(built, reference, tmp_path, 21)
 
 
 @pytest.mark.parametrize("side", [+1, -1], ids=["larger", "smaller"])
 def test_reference_size_just_past_the_tolerance_fails_lvs(built, reference, side, tmp_path):
-    dev, key = RESIZED
-    old, new = damage.resized(reference, tmp_path / "ref.spice", BLOCK, dev, key, 1 + side * damage.PAST * lvs.SIZE_REL)
-    r = _lvs_ref(built, tmp_path / "ref.spice", tmp_path)
-    assert not r.passed
-    line = [m for m in r.mismatches if m.startswith(f"device {dev[1:]} ")]
-    assert len(line) == 1 and line[0].endswith(f"{key} layout {old:.10g} vs schematic {new:.10g}"), r.summary()
+    damage.size_past_fails(built, reference, tmp_path, *RESIZED, side)
 
 
 @pytest.mark.parametrize("side", [+1, -1], ids=["larger", "smaller"])
 def test_reference_size_just_inside_the_tolerance_passes_lvs(built, reference, side, tmp_path):
-    dev, key = RESIZED
-    old, new = damage.resized(reference, tmp_path / "ref.spice", BLOCK, dev, key, 1 + side * damage.INSIDE * lvs.SIZE_REL)
-    assert new != old
-    r = _lvs_ref(built, tmp_path / "ref.spice", tmp_path)
-    assert r.passed, r.summary()
+    damage.size_inside_passes(built, reference, tmp_path, *RESIZED[:2], side)
 
 
 def test_reference_with_rfin_rfout_swapped_fails_lvs(built, reference, tmp_path):
     # the block's input and output (it is single-ended: the one pair of signal ports)
-    ports = damage.swapped(reference, tmp_path / "ref.spice", BLOCK, "RFIN", "RFOUT")
-    r = _lvs_ref(built, tmp_path / "ref.spice", tmp_path)
-    assert not r.passed
-    assert r.mismatches == [m for m in r.mismatches if m.startswith("port order: ")] and len(r.mismatches) == 1, r.summary()
-    assert r.mismatches[0].startswith("port order: RFOUT and RFIN swapped"), r.summary()
-    assert r.status_line == "PASS"          # the deck pairs pins by name: its own verdict misses the swap
-    assert ports.index("RFOUT") < ports.index("RFIN")
+    damage.swap_fails(built, reference, tmp_path, "RFIN", "RFOUT")
 
 
 def test_damaged_references_are_checked_against_the_drc_clean_gds(built, drc_result):
-    # the damage is in the reference alone: the GDS of the cases above is the one the full DRC deck passed
-    r, digest = drc_result
-    assert r.passed and r.total == 0, r.summary()
-    assert damage.sha256(built.gds) == digest
+    damage.same_gds_as_drc(built, drc_result)

@@ -303,7 +303,7 @@ def test_layout_follows_a_changed_schematic(schematic, tmp_path):
 # The block's own GDS against a copy of its LVS reference netlist, damaged two ways; the undamaged copy must
 # pass. The size damage is on a pmos (the attenuator's test damages an rppd), on both sides of the
 # tolerance. Each run is two deck runs: the tied-off dummies are added to the reference after the first.
-RESIZED = ("MMPA", "l", "L")    # IF-pair device MPA (w = 450 um, l = 0.2 um): netlist key, mismatch line's key
+RESIZED = ("MMPA", "l", "L")    # IF-pair device MPA, w = 450 um, l = 0.2 um (netlist name, key, line)
 
 
 @pytest.fixture(scope="module")
@@ -311,49 +311,25 @@ def reference(tmp_path_factory):
     return damage.reference_copy(BLOCK, tmp_path_factory.mktemp("ref"))
 
 
-def _lvs_ref(built, ref: Path, tmp_path: Path) -> lvs.LvsResult:
-    return lvs.run_lvs(built.gds, BLOCK, ref, tmp_path / "lvs")
-
-
 def test_undamaged_reference_copy_passes_lvs(built, reference, schematic, tmp_path):
-    r = _lvs_ref(built, reference, tmp_path)
-    assert r.passed, r.summary()
-    assert r.devices == len(schematic) == 46
-    assert r.ports == built.ports == lvs.subckt_line_ports(reference.read_text())
+    damage.undamaged_copy_passes(built, reference, tmp_path, len(schematic))
+    assert len(schematic) == 46
 
 
 @pytest.mark.parametrize("side", [+1, -1], ids=["larger", "smaller"])
 def test_reference_size_just_past_the_tolerance_fails_lvs(built, reference, side, tmp_path):
-    dev, key, shown = RESIZED
-    old, new = damage.resized(reference, tmp_path / "ref.spice", BLOCK, dev, key, 1 + side * damage.PAST * lvs.SIZE_REL)
-    r = _lvs_ref(built, tmp_path / "ref.spice", tmp_path)
-    assert not r.passed
-    line = [m for m in r.mismatches if m.startswith(f"device {dev[1:]} ")]
-    assert len(line) == 1 and line[0].endswith(f"{shown} layout {old:.10g} vs schematic {new:.10g}"), r.summary()
+    damage.size_past_fails(built, reference, tmp_path, *RESIZED, side)
 
 
 @pytest.mark.parametrize("side", [+1, -1], ids=["larger", "smaller"])
 def test_reference_size_just_inside_the_tolerance_passes_lvs(built, reference, side, tmp_path):
-    dev, key, _shown = RESIZED
-    old, new = damage.resized(reference, tmp_path / "ref.spice", BLOCK, dev, key, 1 + side * damage.INSIDE * lvs.SIZE_REL)
-    assert new != old
-    r = _lvs_ref(built, tmp_path / "ref.spice", tmp_path)
-    assert r.passed, r.summary()
+    damage.size_inside_passes(built, reference, tmp_path, *RESIZED[:2], side)
 
 
 def test_reference_with_lop_lon_swapped_fails_lvs(built, reference, tmp_path):
     # the P and N of the LO pair: the swap that the block's symmetry would hide
-    ports = damage.swapped(reference, tmp_path / "ref.spice", BLOCK, "LOP", "LON")
-    r = _lvs_ref(built, tmp_path / "ref.spice", tmp_path)
-    assert not r.passed
-    assert r.mismatches == [m for m in r.mismatches if m.startswith("port order: ")] and len(r.mismatches) == 1, r.summary()
-    assert r.mismatches[0].startswith("port order: LON and LOP swapped"), r.summary()
-    assert r.status_line == "PASS"          # the deck pairs pins by name: its own verdict misses the swap
-    assert ports.index("LON") < ports.index("LOP")
+    damage.swap_fails(built, reference, tmp_path, "LOP", "LON")
 
 
 def test_damaged_references_are_checked_against_the_drc_clean_gds(built, drc_run):
-    # the damage is in the reference alone: the GDS of the cases above is the one the full DRC deck passed
-    r, digest = drc_run
-    assert r.passed and r.total == 0, r.summary()
-    assert damage.sha256(built.gds) == digest
+    damage.same_gds_as_drc(built, drc_run)

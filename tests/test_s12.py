@@ -1,7 +1,7 @@
 """hand/s12.py: the solved network of thesis Fig. 3.19 against the thesis' closed forms.
 
-The thesis equations are typed here only, as the reference (equation numbers of
-/work/shared/references/000_fa5fa97a3141fa3b.txt, Sec. 3.2.2); hand/s12.py solves the network.
+The thesis equations are typed here only, as the reference (equation numbers of "A 24-GHz CMOS
+Current-Mode Transmitter Front-End", Sec. 3.2.2); hand/s12.py solves the network.
 """
 
 import math

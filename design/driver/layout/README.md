@@ -70,7 +70,7 @@ Nothing else of the cell is touched. The deck then:
 
 **Terminal order.** The deck orders the two ports by x: the left one is terminal 1. So every spiral is placed with LA on the left. The top row is drawn as generated, with the leads down. The bottom row is mirrored in y, never rotated.
 
-**Comparison.** The deck compares w, s and d within 5 %, and `nr_r` with KLayout's default 1e-6 (a reference with `nr_r=3` against the 2-turn L_RES, all else equal, failed the deck in a run by hand on 2026-12-17). `kerf.lvs.spiral_problems` adds a comparison against `spirals.yaml`:
+**Comparison.** The deck compares w, s and d within 5 %, and `nr_r` with KLayout's default 1e-6 (the kit's `run_lvs.py` on the driver's GDS against its reference with `nr_r=3` for the 2-turn L_RES, all else equal, gave Status FAIL on 2026-12-17; the unchanged reference gave PASS). `kerf.lvs.spiral_problems` adds a comparison against `spirals.yaml`:
 - turns exactly;
 - width and outer diameter within 0.5 %;
 - space within the deck's 5 %.
@@ -139,7 +139,7 @@ The kit's limits for Metal1–Metal5 were not at hand in readable form here; the
 Check both against the spec's Metal2 limit before tape-out.
 
 ## Planted faults
-Nothing in the script builds a fault. Each planted layout fault is a unified diff of `driver.tcl` under `tests/faults/`, whose first line says that it is a deliberate test bug. The tests apply it to a copy of `design/` (the driver and the spiral symbol its schematic instantiates) with `tests/damage.py` (`patched_build`, `kerf.plant.apply_patch`) and build that copy. When the switch was removed (2026-12-17), a KLayout XOR of every layer (and of the texts) found each patched build identical to what the script's former environment switch drew for the same fault, and the real layout identical to the one drawn before; that comparison was run once by hand and is not a test.
+Nothing in the script builds a fault. Each planted layout fault is a unified diff of `driver.tcl` under `tests/faults/`, whose first line says that it is a deliberate test bug. The tests apply it to a copy of `design/` (the driver and the spiral symbol its schematic instantiates) with `tests/damage.py` (`patched_build`, `kerf.plant.apply_patch`) and build that copy. When the switch was removed (2026-12-17), a KLayout XOR of every layer (and of the texts) found each patched build identical to what the script's former environment switch drew for the same fault, and the real layout identical to the one drawn before; that comparison was a one-off KLayout script outside the repository, not a test.
 
 Results (tests/test_layout_driver.py, and tests/test_pex.py for the gate feed):
 

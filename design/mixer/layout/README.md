@@ -120,7 +120,7 @@ The bottom channel: the rows drop onto their lines on Metal3 from above, and the
 | a guard ring removed | `tests/faults/mixer_core_without_ring.patch`: the core's ladder ring and rungs drawn as Metal1 only (no Activ, pSD, Cont) | guard-ring check: both halves of the IF pair (200 gate fingers each) without a closed p+ ring |
 | schematic changed | planted `design/` copy, switches with 8 more fingers | must still pass LVS |
 
-A planted layout fault is a unified diff of `mixer.tcl` under `tests/faults/`. Its first line says that it is a deliberate test bug. The tests apply it to a copy of `design/` (the mixer and the spiral its schematic instantiates) with `tests/damage.py` (`patched_build`, `kerf.plant.apply_patch`) and build that copy. The script itself has no fault switch. When the switch was removed (2026-12-17), a KLayout XOR of every layer (and of the texts) found each patched build identical to what the script's former environment switch drew for the same fault, and the real layout identical to the one drawn before; that comparison was run once by hand and is not a test.
+A planted layout fault is a unified diff of `mixer.tcl` under `tests/faults/`. Its first line says that it is a deliberate test bug. The tests apply it to a copy of `design/` (the mixer and the spiral its schematic instantiates) with `tests/damage.py` (`patched_build`, `kerf.plant.apply_patch`) and build that copy. The script itself has no fault switch. When the switch was removed (2026-12-17), a KLayout XOR of every layer (and of the texts) found each patched build identical to what the script's former environment switch drew for the same fault, and the real layout identical to the one drawn before; that comparison was a one-off KLayout script outside the repository, not a test.
 
 ## The LVS reference damaged in a copy (tests/test_layout_mixer.py)
 The block's own GDS (the one the module's full DRC run passed, by its sha256) is checked against a copy of its xschem LVS netlist, damaged by `tests/damage.py`:
