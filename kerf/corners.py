@@ -11,6 +11,17 @@ Pairing of passive sections with MOS corners (one choice, used everywhere):
 Supply sweep: tt models and temperature, vdd 1.0 .. 1.32 V (a condition of its own).
 Monte Carlo: the *_mismatch sections at tt (per-instance agauss, switched by mm_ok=1 in the
 kit's model cards), one seed per run (setseed N; reset; run - see ../shared/TOOLCHAIN.md).
+
+Pairing of the RC extraction with each corner (the extracted view, kerf.pex): the kit's Magic extraction
+style `ngspice` has the variants () nominal, (hrhc) high R and high C, (lrlc) low R and low C (and the
+mixed (hrlc), (lrhc), not used; (lvs) is for LVS netlists only: it gives the MIM an area capacitance).
+  tt: ngspice()      - the nominal wiring;
+  ss: ngspice(hrhc)  - slow devices with the most resistive and most capacitive wiring: the least gain and
+      bandwidth, as with res_wcs/cap_wcs above;
+  ff: ngspice(lrlc)  - fast devices with the least resistive and least capacitive wiring.
+The supply sweep and the Monte Carlo run on tt's extraction (they are tt conditions).
+The specification table states the same pairing in its corner definitions (design/chain/spec.yaml,
+`corners:`); tests/test_corners.py compares the decks the engine builds with the table's values.
 """
 
 from __future__ import annotations
@@ -26,6 +37,7 @@ class Corner:
     mos: str
     res: str
     cap: str
+    rc: str          # the RC extraction style of the extracted view at this corner (kerf.pex)
     temp_c: float
     vdd_v: float
     seed: int | None = None  # Monte Carlo seed; None for a deterministic corner
@@ -35,10 +47,11 @@ class Corner:
 
 
 CORNERS: dict[str, Corner] = {
-    "tt": Corner("tt", "mos_tt", "res_typ", "cap_typ", 27.0, 1.20),
-    "ss": Corner("ss", "mos_ss", "res_wcs", "cap_wcs", 125.0, 1.08),
-    "ff": Corner("ff", "mos_ff", "res_bcs", "cap_bcs", -40.0, 1.32),
+    "tt": Corner("tt", "mos_tt", "res_typ", "cap_typ", "ngspice()", 27.0, 1.20),
+    "ss": Corner("ss", "mos_ss", "res_wcs", "cap_wcs", "ngspice(hrhc)", 125.0, 1.08),
+    "ff": Corner("ff", "mos_ff", "res_bcs", "cap_bcs", "ngspice(lrlc)", -40.0, 1.32),
 }
+RC_NOMINAL = CORNERS["tt"].rc
 SUPPLY_SWEEP_V = (1.00, 1.08, 1.20, 1.32)
 
 
@@ -62,7 +75,8 @@ def supply_sweep() -> list[Corner]:
 
 def mismatch(seed: int) -> Corner:
     tt = CORNERS["tt"]
-    return Corner(f"mc{seed}", "mos_tt_mismatch", "res_typ_mismatch", "cap_typ_mismatch", tt.temp_c, tt.vdd_v, seed)
+    return Corner(f"mc{seed}", "mos_tt_mismatch", "res_typ_mismatch", "cap_typ_mismatch", tt.rc, tt.temp_c, tt.vdd_v,
+                  seed)
 
 
 def expand(names: list[str], where: str = "corners") -> list[Corner]:

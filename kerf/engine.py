@@ -144,11 +144,14 @@ class LayoutRun:
 class Engine:
     def __init__(self, design_root: Path = DESIGN, short: bool = False, jobs: int | None = None,
                  netlist_dir: Path | None = None, progress: bool = True, timeout_s: float = 1800.0,
-                 view: str = "sch"):
+                 view: str = "sch", rc: str | None = None):
         self.design_root = Path(design_root)
         # "sch": the block's schematic; "pex": its RC-extracted layout (kerf.pex); or an object with
         # use_view(netlist, block, design_root, where) -> netlist and deck_extra() -> str (e.g. kerf.behav.BehavView)
         self.view = view
+        # the extracted view runs each corner on the extraction style kerf.corners pairs it with (Corner.rc);
+        # rc names one style for every corner instead (the comparison with the nominal extraction, kerf.pex)
+        self.rc = rc
         self.short = short
         self.jobs = jobs
         self.progress = progress
@@ -191,16 +194,32 @@ class Engine:
             extra = "\n".join(x for x in (extra, SOLVER) if x)
         return extra
 
+    def extracted(self) -> bool:
+        return isinstance(self.view, str) and self.view != "sch"
+
+    def rc_style(self, corner: C.Corner | None) -> str | None:
+        """The extraction style a corner's decks use on the extracted view (None on any other view)."""
+        if not self.extracted():
+            return None
+        return self.rc or (corner or C.CORNERS["tt"]).rc
+
     def run_name(self, fig, label: str) -> str:
-        """The run folder's name (before its deck hash): block, bench, view if not the schematic, label."""
-        tag = f"-{self.view}" if isinstance(self.view, str) and self.view != "sch" else ""
+        """The run folder's name (before its deck hash): block, bench, view if not the schematic (and the
+        extraction style when one is forced on every corner), label."""
+        tag = f"-{self.view}" if self.extracted() else ""
+        if self.extracted() and self.rc:
+            from kerf.pex import style_tag
+            tag += f"-rc{style_tag(self.rc)}"
         return f"{fig.block}-{fig.bench}{tag}-{label}"
 
     def bench_sch(self, block: str, bench: str) -> Path:
         return self.design_root / block / "benches" / f"{bench}.sch"
 
-    def netlist(self, block: str, bench: str) -> str:
-        key = (block, bench)
+    def netlist(self, block: str, bench: str, corner: C.Corner | None = None) -> str:
+        """The bench's netlist with the block's subcircuit in this engine's view; on the extracted view the
+        one extracted in the style of `corner` (tt's if None)."""
+        style = self.rc_style(corner)
+        key = (block, bench, style)
         if key not in self._netlists:
             sch = self.bench_sch(block, bench)
             if not sch.is_file():
@@ -210,7 +229,7 @@ class Engine:
                 text = self.view.use_view(text, block, self.design_root, where=str(sch))
             elif self.view != "sch":
                 from kerf.pex import use_view
-                text = use_view(text, block, self.view, self.design_root, where=str(sch))
+                text = use_view(text, block, self.view, self.design_root, where=str(sch), style=style)
             self._netlists[key] = text
         return self._netlists[key]
 
@@ -221,6 +240,17 @@ class Engine:
         mc = fig.short.get("mc", {})
         return replace(fig, mc_runs=int(mc.get("runs", fig.mc_runs)), mc_stat=mc.get("stat", fig.mc_stat),
                        sweep=fig.short.get("sweep", fig.sweep), corners=tuple(fig.short.get("corners", fig.corners)))
+
+    def decks(self, fig: Figure) -> list[tuple[str, dict, C.Corner, str]]:
+        """(label, sweep params, corner, deck) for every simulated run of the (effective) figure, as evaluate
+        hands them to run_many."""
+        out = []
+        for label, sp, c in self.plan(fig):
+            netlist = self.netlist(fig.block, fig.bench, c)
+            params = _bit_voltages(bench_params({**fig.conditions, **sp}), c.vdd_v)
+            out.append((label, sp, c, build_deck(netlist, c, params, where=str(self.bench_sch(fig.block, fig.bench)),
+                                                 extra=self.deck_extra(netlist))))
+        return out
 
     def plan(self, fig: Figure) -> list[tuple[str, dict, C.Corner]]:
         """(label, sweep params, corner) for every run the figure needs; label is corner name or mc<seed>."""
@@ -271,12 +301,7 @@ class Engine:
                     for label, sp, c in self.plan(fig):
                         direct.append((len(results) - 1, label, Point(sp, run, c)))
                     continue
-                netlist = self.netlist(fig.block, fig.bench)
-                for label, sp, c in self.plan(fig):
-                    cond = {**fig.conditions, **sp}
-                    params = _bit_voltages(bench_params(cond), c.vdd_v)
-                    deck = build_deck(netlist, c, params, where=str(self.bench_sch(fig.block, fig.bench)),
-                                      extra=self.deck_extra(netlist))
+                for label, sp, c, deck in self.decks(fig):
                     jobs.append((self.run_name(fig, label), deck))
                     owners.append((len(results) - 1, label, sp, c))
             except KerfError as exc:

@@ -102,7 +102,7 @@ def sensitivity(engine: Engine, fr: FigureResult, top: int = 6) -> list[tuple[st
     vals = np.array([v.value for v in fr.mc], float)
     if len(seeds) < 5 or not np.all(np.isfinite(vals)):
         raise KerfError(f"figure {fig.name}", "sensitivity needs at least 5 finished Monte Carlo runs")
-    netlist = engine.netlist(fig.block, fig.bench)
+    netlist = engine.netlist(fig.block, fig.bench, C.mismatch(seeds[0]))
     devs = mos_paths(netlist)
     if not devs:
         raise KerfError(f"bench {fig.bench}", "no kit MOS device in the netlist")

@@ -4,7 +4,9 @@
 these files, never the runs themselves. One file per block and view: results_<block>.json (full),
 results_<block>_short.json (CI short form); a results file of the extracted view is written under
 the same schema with "view": "pex" (results_<block>_pex.json) and fills the datasheet's post-layout
-column.
+column; it also states the RC extraction style each corner ran on ("rc_extraction": {"tt": "ngspice()",
+"ss": "ngspice(hrhc)", ..., "mc": "ngspice()"}, kerf.corners' pairing as the engine used it), which
+kerf.unmet compares with today's pairing.
 
 Schema "kerf-results/1":
 
@@ -39,6 +41,7 @@ from __future__ import annotations
 import json
 import math
 import time
+from dataclasses import replace
 from pathlib import Path
 
 from kerf import env
@@ -177,18 +180,11 @@ def judged(e: dict, fig) -> dict:
 
 def _corner_points(engine, fig) -> dict:
     """corner label -> [Point] for the corner runs of fig that are already finished (not Monte Carlo)."""
-    from kerf.deck import build_deck
-    from kerf.engine import Point, _bit_voltages, bench_params
+    from kerf.engine import Point
     from kerf.run import RunResult, deck_key
 
-    netlist = engine.netlist(fig.block, fig.bench)
     out: dict[str, list] = {}
-    for label, sp, c in engine.plan(fig):
-        if label.startswith("mc") and label[2:].isdigit():
-            continue
-        params = _bit_voltages(bench_params({**fig.conditions, **sp}), c.vdd_v)
-        deck = build_deck(netlist, c, params, where=str(engine.bench_sch(fig.block, fig.bench)),
-                          extra=engine.deck_extra(netlist))
+    for label, sp, c, deck in engine.decks(replace(fig, mc_runs=0)):
         name = engine.run_name(fig, label)
         key = deck_key(deck)
         d = env.RUNS / f"{name}-{key}"
@@ -362,9 +358,30 @@ def results_dict(results, spec=None, block: str | None = None, short: bool = Fal
     sp = getattr(spec, "path", None)
     if sp is not None:
         sp = str(sp.relative_to(env.REPO)) if Path(sp).is_relative_to(env.REPO) else str(sp)
-    return {"schema": SCHEMA, "block": block or "chain", "view": norm_view(view), "short": bool(short), "spec": sp,
-            "created": time.strftime("%Y-%m-%dT%H:%M:%SZ", time.gmtime()), "inputs": inputs or inputs_hash(view),
-            "seconds": _num(seconds), "selection": selection or {}, "figures": figs}
+    d = {"schema": SCHEMA, "block": block or "chain", "view": norm_view(view), "short": bool(short), "spec": sp,
+         "created": time.strftime("%Y-%m-%dT%H:%M:%SZ", time.gmtime()), "inputs": inputs or inputs_hash(view),
+         "seconds": _num(seconds), "selection": selection or {}, "figures": figs}
+    if norm_view(view) != "schematic":
+        if engine is None or not hasattr(engine, "rc_style"):
+            from kerf.errors import KerfError
+            raise KerfError("results", f"a results file of the {norm_view(view)} view needs the engine that ran it "
+                                       "(it states each corner's extraction style)")
+        d["rc_extraction"] = rc_extraction(engine, results)
+    return d
+
+
+def rc_extraction(engine, results) -> dict:
+    """Corner label -> the extraction style the engine ran it on, for every corner of the results, and 'mc'
+    when any figure ran Monte Carlo."""
+    from kerf import corners as C
+
+    out = {}
+    for fr in results:
+        for label in fr.corners:
+            out[label] = engine.rc_style(C.corner(label))
+        if fr.mc or fr.figure.mc_runs:
+            out["mc"] = engine.rc_style(C.mismatch(1))
+    return out
 
 
 SCHEMATIC_VIEWS = ("", "sch", "schematic", None)

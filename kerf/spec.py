@@ -18,6 +18,9 @@ Layout (design/chain/spec.yaml):
             sweep: {state: [0, 1, ..]}  # bench runs per corner, reduced by the measure
             corners: [tt, ss, ff]
             mc: {runs: 40, stat: worst} # fixed-seed mismatch runs
+    corners:                    # the corner definitions as the table states them (optional; kerf/corners.py
+      ss: {mos: mos_ss, res: res_wcs, cap: cap_wcs, temp_c: 125, vdd_v: 1.08, rc_extraction: ngspice(hrhc)}
+                                # is what the engine runs: tests/test_corners.py compares the two)
 
 A malformed table is a KerfError naming the file and the field.
 """
@@ -122,10 +125,15 @@ class Row:
     figures: tuple
 
 
+CORNER_KEYS = ("mos", "res", "cap", "temp_c", "vdd_v", "rc_extraction")
+CORNER_NAMES = ("tt", "ss", "ff", "supply", "mc")
+
+
 @dataclass(frozen=True)
 class Spec:
     path: Path
     rows: tuple
+    corners: dict = field(default_factory=dict)   # the table's corner definitions: name -> CORNER_KEYS
 
     @property
     def figures(self) -> list[Figure]:
@@ -262,4 +270,35 @@ def load(path: Path | str = SPEC) -> Spec:
             for u in f.uses:
                 if u not in names:
                     raise KerfError(f"{path}: row {r.row}.{f.name}.uses", f"no figure named '{u}'")
-    return Spec(path, tuple(rows))
+    return Spec(path, tuple(rows), _corner_table(doc.get("corners"), f"{path}: corners"))
+
+
+def _corner_table(d, where: str) -> dict:
+    """The table's corner definitions (none: an empty mapping), each with every key of CORNER_KEYS."""
+    if d is None:
+        return {}
+    if not isinstance(d, dict) or not d:
+        raise KerfError(where, "must be a non-empty mapping of corner names")
+    out = {}
+    for name, c in d.items():
+        w = f"{where}.{name}"
+        if name not in CORNER_NAMES:
+            raise KerfError(w, f"'{name}' is not a corner (one of {', '.join(CORNER_NAMES)})")
+        if not isinstance(c, dict):
+            raise KerfError(w, "must be a mapping")
+        for k in CORNER_KEYS:
+            if k not in c or c[k] in (None, ""):
+                raise KerfError(f"{w}.{k}", "missing")
+        if set(c) - set(CORNER_KEYS):
+            raise KerfError(w, f"unknown field(s) {sorted(set(c) - set(CORNER_KEYS))}")
+        num = lambda x: float(x) if isinstance(_num(x), (int, float)) and not isinstance(x, bool) else None
+        v = c["vdd_v"]
+        vdd = [num(x) for x in v] if isinstance(v, list) else num(v)
+        if None in (vdd if isinstance(vdd, list) else [vdd]) or vdd == []:
+            raise KerfError(f"{w}.vdd_v", f"{v!r} is not a voltage (or a list of them)")
+        t = num(c["temp_c"])
+        if t is None:
+            raise KerfError(f"{w}.temp_c", f"{c['temp_c']!r} is not a temperature")
+        out[name] = {"mos": str(c["mos"]), "res": str(c["res"]), "cap": str(c["cap"]), "temp_c": t, "vdd_v": vdd,
+                     "rc_extraction": str(c["rc_extraction"])}
+    return out

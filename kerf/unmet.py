@@ -13,7 +13,10 @@ calls after the whole table). A results file is valid only while its `inputs` ha
 the design, the corners, decks and measures) is today's, and a figure's entry only while its bench,
 measure, conditions and sweep are the table's: otherwise it is stale and its figures count as not run. An
 entry run with the table's own sweep and Monte Carlo is the figure itself; one run with the `short:` form
-(the CI short form) is shown beside a not-run figure, never counted as met.
+(the CI short form) is shown beside a not-run figure, never counted as met. On the extracted view each
+corner counts only from a file that ran it on the RC extraction kerf.corners pairs it with today (the file's
+`rc_extraction`: tt on ngspice(), ss on ngspice(hrhc), ff on ngspice(lrlc), the supply sweep and the Monte
+Carlo on tt's); the list's view column names that extraction.
 
     python -m kerf.unmet [--build build] [--kept docs/results] [--json FILE]   print the list; exit 0
     python -m kerf.unmet --keep build/results_chain.json ...                   commit-size copies in docs/results
@@ -266,12 +269,31 @@ class _Hit:
     extra: str = ""              # yield, for a Monte Carlo statistic
 
 
+def paired_rc(label: str) -> str:
+    """The extraction style today's pairing (kerf.corners) runs a corner label on; 'mc': the Monte Carlo's."""
+    return (C.mismatch(1) if label == "mc" else C.corner(label)).rc
+
+
+def rc_mismatch(doc: dict, label: str) -> str:
+    """Why an extracted-view file's corner (or 'mc') does not count: it ran on another extraction than the
+    pairing's, or does not say ('' when it is the paired one)."""
+    ran = (doc.get("rc_extraction") or {}).get(label)
+    want = paired_rc(label)
+    if ran == want:
+        return ""
+    what = "its Monte Carlo" if label == "mc" else f"its {label}"
+    if not ran:
+        return f"{what} does not state its RC extraction (paired: {want})"
+    return f"{what} ran on extraction {ran}, the pairing's is {want}"
+
+
 def _hits(f: S.Figure, view: str, sources: list[Source], spec: S.Spec) -> tuple[dict, dict, list[str]]:
     """Per corner label and for the Monte Carlo: the valid hits (full before short, newest first), and the
-    reasons results were set aside as stale."""
+    reasons results were set aside as stale (key '*': the whole entry; a corner label or 'mc': that corner's
+    value only). On the extracted view a corner counts only where it ran on its paired extraction (rc_mismatch)."""
     corner_hits: dict[str, list[_Hit]] = {}
     mc_hits: list[_Hit] = []
-    stale: list[str] = []
+    stale: dict[str, list[str]] = {}
     for s in sources:
         if R.norm_view(s.doc.get("view")) != VIEWS[view]:
             continue
@@ -279,15 +301,22 @@ def _hits(f: S.Figure, view: str, sources: list[Source], spec: S.Spec) -> tuple[
             if e.get("name") != f.name:
                 continue
             if s.stale:
-                stale.append(f"{_rel(s.path)}: {s.stale}")
+                stale.setdefault("*", []).append(f"{_rel(s.path)}: {s.stale}")
                 continue
             form = entry_form(e, f, s.doc, spec)
             if form not in ("full", "short"):
-                stale.append(f"{_rel(s.path)}: {form}")
+                stale.setdefault("*", []).append(f"{_rel(s.path)}: {form}")
                 continue
             for c, v in (e.get("corners") or {}).items():
+                why = rc_mismatch(s.doc, c) if view == "extracted" else ""
+                if why:
+                    stale.setdefault(c, []).append(f"{_rel(s.path)}: {why}")
+                    continue
                 corner_hits.setdefault(c, []).append(_Hit(form, v.get("value"), v.get("reason") or "", s))
             mf = mc_form(e, f)
+            if mf is not None and view == "extracted" and rc_mismatch(s.doc, "mc"):
+                stale.setdefault("mc", []).append(f"{_rel(s.path)}: {rc_mismatch(s.doc, 'mc')}")
+                mf = None
             if mf is not None:
                 m = e["mc"]
                 y = m.get("yield") or {}
@@ -310,12 +339,13 @@ def figure_lines(spec: S.Spec, sources: list[Source], views=("schematic", "extra
             corner_hits, mc_hits, stale = _hits(f, view, sources, spec)
             note = notes.get("extracted") if view == "extracted" else ""
             note = notes.get(f.name, "") if not note else note
-            slots = [(c.name, corner_hits.get(c.name, [])) for c in C.expand(list(f.corners), f.name)]
+            slots = [(c.name, c.name, corner_hits.get(c.name, [])) for c in C.expand(list(f.corners), f.name)]
             if f.mc_runs:
-                slots.append((f"Monte Carlo {f.mc_stat} of {f.mc_runs}", mc_hits))
-            for where, hits in slots:
+                slots.append((f"Monte Carlo {f.mc_stat} of {f.mc_runs}", "mc", mc_hits))
+            for where, label, hits in slots:
                 full = [h for h in hits if h.form == "full"]
-                line = Line("", f.block, titles.get(f.row, f.row), f.name, where, view, "-", lim, "", note)
+                vname = f"{view} {paired_rc(label)}" if view == "extracted" else view
+                line = Line("", f.block, titles.get(f.row, f.row), f.name, where, vname, "-", lim, "", note)
                 if full:
                     h = full[0]
                     if h.value is not None and f.limit.passes(h.value):
@@ -331,8 +361,8 @@ def figure_lines(spec: S.Spec, sources: list[Source], views=("schematic", "extra
                         verdict = "pass" if h.value is not None and f.limit.passes(h.value) else "FAIL"
                         line.value = f"short form only: {_fmt(h.value)} {f.unit} ({verdict})"
                         line.source = h.src.label + (f", {h.extra}" if h.extra else "")
-                    elif stale:
-                        line.source = "stale: " + stale[0]
+                    elif stale.get(label) or stale.get("*"):
+                        line.source = "stale: " + (stale.get(label) or stale["*"])[0]
                     else:
                         line.source = "no results file holds it"
                 out.append(line)
