@@ -16,11 +16,11 @@ LAYOUT_BLOCKS := attenuator driver mixer chain
 BLK = $(if $(BLOCK),--block $(BLOCK))
 EACH = for b in $(or $(BLOCK),$(LAYOUT_BLOCKS)); do
 
-.PHONY: main test unmet setup check-pdk hand spec netlist sim corners mc check short layout png drc lvs datasheet pex clean
+.PHONY: main test unmet setup check-pdk hand spec netlist sim corners mc check short layout png drc lvs datasheet pex pex-rc clean
 
-main: setup hand spec   ## the whole table (attenuator, driver, chain over corners, supply and mismatch); after make pex also on the extracted views (tt/ss/ff, Monte Carlo); then the datasheet and the list of what is not met
+main: setup hand spec   ## the whole table (attenuator, driver, chain over corners, supply and mismatch); after make pex also on the extracted views (tt/ss/ff, each on its paired RC extraction, kerf/corners.py; Monte Carlo on tt's); then the datasheet and the list of what is not met
 	$(KERF) check; s=$$?; \
-	if ls build/pex/*/*.pex.spice >/dev/null 2>&1; then $(KERF) check --view pex --corners tt,ss,ff || s=1; \
+	if ls build/pex/*/*/*.pex.spice >/dev/null 2>&1; then $(KERF) check --view pex --corners tt,ss,ff || s=1; \
 	else echo "make main: no extracted views (make pex): the datasheet's post-layout columns stay 'not run'"; fi; \
 	$(PY) -m kerf.views && $(PY) -m kerf.datasheet --copy docs/datasheet.md || s=2; \
 	f=$$(ls build/results_chain.json build/results_chain_pex.json 2>/dev/null); \
@@ -92,8 +92,11 @@ datasheet: setup      ## LEF views (build/views/) and the datasheet from build/r
 	$(PY) -m kerf.views
 	$(PY) -m kerf.datasheet --copy docs/datasheet.md
 
-pex: setup            ## Magic RC extraction: build/pex/<b>/<b>.pex.spice; pre- vs post-layout figures at tt (build/pex_<b>.md) (every block, or BLOCK=)
+pex: setup            ## Magic RC extraction in each style the corners are paired with (tt nominal, ss hrhc, ff lrlc: kerf/corners.py): build/pex/<b>/<style>/<b>.pex.spice; pre- vs post-layout figures at tt (build/pex_<b>.md) (every block, or BLOCK=)
 	s=0; $(EACH) $(PY) -m kerf.pex --block $$b --compare || s=1; done; exit $$s
+
+pex-rc: setup         ## what the RC corner does: net R and C per style, the chain's gain on paired vs nominal extraction (build/pex_rc_corners.md, docs/pex_rc_corners.md)
+	$(PY) -m kerf.pexreport --rc-corners --copy docs/pex_rc_corners.md
 
 clean:
 	rm -rf runs build

@@ -54,8 +54,8 @@ def cmd_check(a) -> int:
     env.setup()
     spec = S.load(a.spec)
     corners = a.corners.split(",") if a.corners else None
-    if a.compare_views:                        # kerf.pex: pre- vs post-layout, build/pex_<block>.md
-        from kerf.pex import compare_views
+    if a.compare_views:                        # kerf.pexreport: pre- vs post-layout, build/pex_<block>.md
+        from kerf.pexreport import compare_views
         if not a.block:
             raise KerfError("--compare-views", "needs --block (a block with a layout)")
         text, ok = compare_views(a.block, corners or ["tt"], spec, jobs=a.jobs, short=a.short)

@@ -144,7 +144,7 @@ class LayoutRun:
 class Engine:
     def __init__(self, design_root: Path = DESIGN, short: bool = False, jobs: int | None = None,
                  netlist_dir: Path | None = None, progress: bool = True, timeout_s: float = 1800.0,
-                 view: str = "sch", rc: str | None = None):
+                 view: str = "sch", rc: str | None = None, view_block: str | None = None):
         self.design_root = Path(design_root)
         # "sch": the block's schematic; "pex": its RC-extracted layout (kerf.pex); or an object with
         # use_view(netlist, block, design_root, where) -> netlist and deck_extra() -> str (e.g. kerf.behav.BehavView)
@@ -152,6 +152,9 @@ class Engine:
         # the extracted view runs each corner on the extraction style kerf.corners pairs it with (Corner.rc);
         # rc names one style for every corner instead (the comparison with the nominal extraction, kerf.pex)
         self.rc = rc
+        # the block whose subcircuit the view replaces: the figure's own (None), or one block inside its bench
+        # (the mixer's extraction in the chain's bench, the others' schematics: kerf.pex.rc_corner_report)
+        self.view_block = view_block
         self.short = short
         self.jobs = jobs
         self.progress = progress
@@ -207,6 +210,8 @@ class Engine:
         """The run folder's name (before its deck hash): block, bench, view if not the schematic (and the
         extraction style when one is forced on every corner), label."""
         tag = f"-{self.view}" if self.extracted() else ""
+        if self.extracted() and self.view_block:
+            tag += f"-{self.view_block}"
         if self.extracted() and self.rc:
             from kerf.pex import style_tag
             tag += f"-rc{style_tag(self.rc)}"
@@ -229,7 +234,8 @@ class Engine:
                 text = self.view.use_view(text, block, self.design_root, where=str(sch))
             elif self.view != "sch":
                 from kerf.pex import use_view
-                text = use_view(text, block, self.view, self.design_root, where=str(sch), style=style)
+                text = use_view(text, self.view_block or block, self.view, self.design_root, where=str(sch),
+                                style=style)
             self._netlists[key] = text
         return self._netlists[key]
 

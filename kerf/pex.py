@@ -58,7 +58,6 @@ from pathlib import Path
 
 from kerf import env
 from kerf.errors import KerfError
-from kerf.run import cores
 
 BUILD = env.REPO / "build" / "pex"
 DESIGN = env.REPO / "design"
@@ -682,7 +681,7 @@ def check(path: Path, block: str, pins: list[str], devs: dict,
     """Check an extracted netlist against the schematic's devices; returns counts. KerfError on any difference.
     Tied-off dummies (all four terminals on `ground` or one of `supplies`) are counted, not compared."""
     where = str(path)
-    x = parse(path, block)
+    x, uf, sch, sg, dummies, real, xg = _prepare(path, block, pins, devs, ground, supplies)
     if x.pins != pins:
         from kerf.lvs import port_order_problems
         what = (port_order_problems(pins, x.pins, "the extracted netlist") or ["pins differ"])[0]
@@ -692,38 +691,6 @@ def check(path: Path, block: str, pins: list[str], devs: dict,
             raise KerfError(where, f"pin {p} is connected to nothing in the extracted netlist (its label is not on the layout?)")
     if not x.r or not x.c:
         raise KerfError(where, f"no parasitic {'R' if not x.r else 'C'} in the extracted netlist (resistance/capacitance extraction did not run)")
-    # nets of the extraction: nodes joined by the parasitic resistors
-    uf = _UF()
-    for ln in _lines(Path(path).read_text()):
-        t = ln.split()
-        if t and t[0][0] in "Rr":
-            uf.union(t[1], t[2])
-    for p in pins:                      # a pin's net carries the pin's name
-        r = uf.find(p)
-        uf.p[r] = p
-        uf.p[p] = p
-
-    # devices
-    sch = {"mos": [], "rppd": [], "caps": [], "sps": []}
-    for name, d in devs.items():
-        if d["kind"] in ("nmos", "pmos"):
-            n = d["nets"]
-            sch["mos"].append({"name": name, "model": d["model"], "d": n[0], "g": n[1], "s": n[2], "b": n[3],
-                               "w": d["w"], "l": d["l"], "ng": d["ng"], "m": d["m"]})
-        elif d["kind"] == "rppd":
-            sch["rppd"].append({"name": name, "nets": d["nets"], "w": d["w"], "l": d["l"]})
-        elif d["kind"] == "cap_cmim":
-            sch["caps"].append({"name": name, "nets": d["nets"], "w": d["w"], "l": d["l"]})
-        elif d["kind"] == "spiral":
-            n = d["nets"]
-            sch["sps"].append({"name": name, "model": d["model"], "LA": n[0], "LB": n[1], "SUB": n[2]})
-    for f in x.mos:
-        f["ng"] = 1
-    sg = _mos_groups(sch["mos"], lambda n: n)
-    dummies = tied_off(x, uf.find, {n for n in (ground, *supplies) if n in pins}, set(sg))
-    dummy_ids = {id(f) for f in dummies}
-    real = [f for f in x.mos if id(f) not in dummy_ids]
-    xg = _mos_groups(real, uf.find)
     ms = Counter((k[0], _r2(v[0]), k[1], v[1]) for k, v in sg.items())
     mx = Counter((k[0], _r2(v[0]), k[1], v[1]) for k, v in xg.items())
     if ms != mx:
@@ -777,6 +744,44 @@ def check(path: Path, block: str, pins: list[str], devs: dict,
             "rppd": len(x.rppd), "cap_cmim": len(x.caps),
             "spirals": len(x.spirals), "r": len(x.r), "c": len(x.c), "r_total_ohm": sum(x.r),
             "c_total_ff": sum(x.c) * 1e15, "nodes": len(x.nodes), "nets": len(nets_x)}
+
+
+def _prepare(path: Path, block: str, pins: list[str], devs: dict, ground: str = GROUND,
+             supplies: tuple[str, ...] = SUPPLIES):
+    """What check() and net_names() compare: the parsed netlist, its nets (nodes joined by the parasitic
+    resistors; a pin's net carries the pin's name), the schematic's devices by kind, both sides' MOS groups,
+    and the extracted tied-off dummies (set aside) and the other fingers."""
+    x = parse(path, block)
+    uf = _UF()
+    for ln in _lines(Path(path).read_text()):
+        t = ln.split()
+        if t and t[0][0] in "Rr":
+            uf.union(t[1], t[2])
+    for p in pins:                      # a pin's net carries the pin's name
+        r = uf.find(p)
+        uf.p[r] = p
+        uf.p[p] = p
+    sch = {"mos": [], "rppd": [], "caps": [], "sps": []}
+    for name, d in devs.items():
+        if d["kind"] in ("nmos", "pmos"):
+            n = d["nets"]
+            sch["mos"].append({"name": name, "model": d["model"], "d": n[0], "g": n[1], "s": n[2], "b": n[3],
+                               "w": d["w"], "l": d["l"], "ng": d["ng"], "m": d["m"]})
+        elif d["kind"] == "rppd":
+            sch["rppd"].append({"name": name, "nets": d["nets"], "w": d["w"], "l": d["l"]})
+        elif d["kind"] == "cap_cmim":
+            sch["caps"].append({"name": name, "nets": d["nets"], "w": d["w"], "l": d["l"]})
+        elif d["kind"] == "spiral":
+            n = d["nets"]
+            sch["sps"].append({"name": name, "model": d["model"], "LA": n[0], "LB": n[1], "SUB": n[2]})
+    for f in x.mos:
+        f["ng"] = 1
+    sg = _mos_groups(sch["mos"], lambda n: n)
+    dummies = tied_off(x, uf.find, {n for n in (ground, *supplies) if n in pins}, set(sg))
+    dummy_ids = {id(f) for f in dummies}
+    real = [f for f in x.mos if id(f) not in dummy_ids]
+    xg = _mos_groups(real, uf.find)
+    return x, uf, sch, sg, dummies, real, xg
 
 
 def _sigtext(sig: tuple) -> str:
@@ -839,81 +844,6 @@ def use_view(netlist: str, block: str, view: str, design_root: Path | None = Non
                   netlist, count=1)
 
 
-# ---------------------------------------------------------------- pre- vs post-layout report
-def view_table(res_sch: list, res_pex: list) -> tuple[list[str], list[str], bool]:
-    """The pre- vs post-layout rows of compare_views from the two views' FigureResults (same figures, same
-    order): per corner and Monte Carlo statistic the values, their difference and each one against the
-    frozen limit; per figure both verdicts. ok: every figure passes on the extracted view."""
-    rows = ["| figure | corner | limit | schematic | extracted | difference | schematic | extracted |",
-            "|---|---|---|---|---|---|---|---|"]
-    ok = True
-    fmt = lambda v, why: f"{v:.3f}" if v is not None else f"FAILED: {' '.join(str(why).split())[:120]}"
-    verdicts = []
-    for rs, rx in zip(res_sch, res_pex):
-        f = rs.figure
-        cells = [(c, rs.corners.get(c), rx.corners.get(c)) for c in f.corners]
-        if f.mc_runs:
-            cells.append((f"MC {f.mc_stat} ({f.mc_runs} seeds)", rs.mc_stat, rx.mc_stat))
-        for c, vs, vx in cells:
-            a = vs.value if vs is not None and vs.ok else None
-            b = vx.value if vx is not None and vx.ok else None
-            pa, pb = f.limit.passes(a), f.limit.passes(b)
-            diff = f"{b - a:+.3f}" if a is not None and b is not None else "-"
-            rows.append(f"| {f.name} | {c} | {f.limit.text(f.unit)} | {fmt(a, vs.reason if vs else rs.reason)} | "
-                        f"{fmt(b, vx.reason if vx else rx.reason)} | {diff} | {'pass' if pa else 'FAIL'} | {'pass' if pb else 'FAIL'} |")
-        ok &= rx.passed
-        verdicts.append(f"| {f.name} | {f.limit.text(f.unit)} | {'pass' if rs.passed else 'FAIL'} | {'pass' if rx.passed else 'FAIL'} |"
-                        + (" **broken by extraction** |" if rs.passed and not rx.passed else " |"))
-    return rows, verdicts, ok
-
-
-def compare_views(block: str, corners: list[str] | None = None, spec=None, jobs: int | None = None,
-                  progress: bool = True, short: bool = False, timeout_s: float = 3600.0) -> tuple[str, bool]:
-    """Run the block's figures of the spec table on both views; markdown and pass/fail of the pex view.
-
-    Default: the full figures at `corners` (tt), no Monte Carlo. short=True: the CI short form of every
-    figure (its `short:` corners, sweeps and Monte Carlo seeds; `corners` ignored), Monte Carlo included,
-    as Engine(short=True) runs it; the area row (measured from the layout) is listed too."""
-    from dataclasses import replace
-
-    from kerf import spec as S
-    from kerf.engine import Engine
-
-    spec = spec or S.load()
-    figs = [f for f in spec.figures if f.block == block and (short or f.bench != "layout")]
-    if not figs:
-        raise KerfError(f"--block {block}", f"no figure of block '{block}' in {spec.path}")
-    if not short:
-        corners = corners or ["tt"]
-        figs = [replace(f, mc_runs=0, corners=tuple(c for c in f.corners if c in corners)) for f in figs]
-        figs = [f for f in figs if f.corners]
-    pex = extract(block)
-    red_path, red = reduced(block)
-    res, wall = {}, {}
-    for v in ("sch", "pex"):
-        t0 = time.time()
-        res[v] = Engine(view=v, jobs=jobs, progress=progress, short=short, timeout_s=timeout_s).evaluate(figs, spec)
-        wall[v] = time.time() - t0
-    rows, verdicts, ok = view_table(res["sch"], res["pex"])
-    rel = lambda p: p.relative_to(env.REPO) if p.is_relative_to(env.REPO) else p
-    form = "the CI short form (Engine(short=True): `short:` corners, sweeps and Monte Carlo seeds)" if short \
-        else f"the full figures at {', '.join(corners)}, no Monte Carlo"
-    text = (f"## Pre- vs post-layout: {block}\n\n"
-            f"Schematic view: xschem netlist of design/{block}/{block}.sch. Extracted view: {rel(pex.netlist)} "
-            f"(Magic RC extraction of the layout, {pex.seconds:.1f} s), simulated as {rel(red_path)} (kerf.pexrc.reduce, "
-            f"{red.get('seconds', 0):.1f} s: {red['fingers']} MOS fingers in {red['mos_instances']} instances, "
-            f"{red['r']} R, {red['c']} C, {red['nodes']} nodes). Figures: {form}. "
-            f"Wall time on this machine ({jobs or os.environ.get('KERF_JOBS') or cores()} parallel ngspice runs, "
-            f"cached runs count 0): schematic {wall['sch']:.0f} s, extracted {wall['pex']:.0f} s.\n\n"
-            + "\n".join(rows) + "\n\n"
-            + "| figure | limit | schematic | extracted | |\n|---|---|---|---|---|\n" + "\n".join(verdicts) + "\n\n"
-            + "```\n" + pex.summary() + "```\n\n" + NOTES)
-    out = env.REPO / "build" / f"pex_{block}.md"      # the header says which form
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
-    return text, ok
-
-
 # ---------------------------------------------------------------- command line (make pex)
 def main(argv: list[str] | None = None) -> int:
     import argparse
@@ -921,14 +851,18 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m kerf.pex", description="RC extraction of a block's layout")
     ap.add_argument("--block", default="attenuator")
     ap.add_argument("--force", action="store_true", help="extract again even if the cache matches")
-    ap.add_argument("--compare", action="store_true", help="also run the block's figures on both views (build/pex_<block>.md)")
+    ap.add_argument("--style", help="one extraction style (default: every style the corners are paired with)")
+    ap.add_argument("--compare", action="store_true",
+                    help="also run the block's figures on both views (kerf.pexreport, build/pex_<block>.md)")
     ap.add_argument("--corners", default="tt", help="corners of the comparison (comma list)")
     ap.add_argument("--jobs", type=int)
     a = ap.parse_args(argv)
     try:
-        r = extract(a.block, force=a.force)
-        print(r.summary())
+        for st in [a.style] if a.style else paired_styles():
+            print(extract(a.block, force=a.force, style=st).summary())
         if a.compare:
+            from kerf.pexreport import compare_views
+
             text, ok = compare_views(a.block, a.corners.split(","), jobs=a.jobs)
             print(text)
             return 0 if ok else 1

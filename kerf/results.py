@@ -346,7 +346,9 @@ def refresh_details(path: Path, spec=None, engine=None) -> list[str]:
 
 def results_dict(results, spec=None, block: str | None = None, short: bool = False, view: str = "schematic",
                  engine=None, seconds: float | None = None, selection: dict | None = None,
-                 inputs: str | None = None) -> dict:
+                 inputs: str | None = None, rc: dict | None = None) -> dict:
+    """The results file's content. On an extracted view it states each corner's extraction style: `rc`
+    ({corner label or 'mc': style}) or, without it, as the engine that ran them chose (rc_extraction)."""
     titles = {r.row: r.title for r in spec.rows} if spec is not None else {}
     figs = []
     for fr in results:
@@ -361,7 +363,9 @@ def results_dict(results, spec=None, block: str | None = None, short: bool = Fal
     d = {"schema": SCHEMA, "block": block or "chain", "view": norm_view(view), "short": bool(short), "spec": sp,
          "created": time.strftime("%Y-%m-%dT%H:%M:%SZ", time.gmtime()), "inputs": inputs or inputs_hash(view),
          "seconds": _num(seconds), "selection": selection or {}, "figures": figs}
-    if norm_view(view) != "schematic":
+    if norm_view(view) != "schematic" and rc is not None:
+        d["rc_extraction"] = dict(rc)
+    elif norm_view(view) != "schematic":
         if engine is None or not hasattr(engine, "rc_style"):
             from kerf.errors import KerfError
             raise KerfError("results", f"a results file of the {norm_view(view)} view needs the engine that ran it "

@@ -250,10 +250,11 @@ class Line:
     limit: str
     source: str
     note: str = ""
+    rc: str = ""                 # on the extracted view: the RC extraction the corner is read from
 
     def cells(self) -> list[str]:
-        return [self.status, self.block, self.row, self.what, self.where, self.view, self.value, self.limit,
-                self.source + (f"; see {self.note}" if self.note else "")]
+        return [self.status, self.block, self.row, self.what, self.where, self.view + (f" {self.rc}" if self.rc else ""),
+                self.value, self.limit, self.source + (f"; see {self.note}" if self.note else "")]
 
 
 def _fmt(v) -> str:
@@ -344,8 +345,8 @@ def figure_lines(spec: S.Spec, sources: list[Source], views=("schematic", "extra
                 slots.append((f"Monte Carlo {f.mc_stat} of {f.mc_runs}", "mc", mc_hits))
             for where, label, hits in slots:
                 full = [h for h in hits if h.form == "full"]
-                vname = f"{view} {paired_rc(label)}" if view == "extracted" else view
-                line = Line("", f.block, titles.get(f.row, f.row), f.name, where, vname, "-", lim, "", note)
+                line = Line("", f.block, titles.get(f.row, f.row), f.name, where, view, "-", lim, "", note,
+                            paired_rc(label) if view == "extracted" else "")
                 if full:
                     h = full[0]
                     if h.value is not None and f.limit.passes(h.value):

@@ -77,15 +77,7 @@ def read_deck(deck: str) -> dict:
 
 def engine_decks(engine: Engine, fig) -> list[tuple[str, dict, str]]:
     """(label, sweep point, deck) for every run of fig, built as Engine.evaluate builds them."""
-    fig = engine.effective(fig)
-    netlist = engine.netlist(fig.block, fig.bench)
-    out = []
-    for label, sp, c in engine.plan(fig):
-        params = _bit_voltages(bench_params({**fig.conditions, **sp}), c.vdd_v)
-        deck = build_deck(netlist, c, params, where=str(engine.bench_sch(fig.block, fig.bench)),
-                          extra=engine.deck_extra(netlist))
-        out.append((label, sp, deck))
-    return out
+    return [(label, sp, deck) for label, sp, _, deck in engine.decks(engine.effective(fig))]
 
 
 # ---------------------------------------------------------------- fixtures
@@ -256,6 +248,24 @@ def test_probe_block_gets_its_corners(probe_engine):
     _check_figure(probe_engine, fig, raw, False)
     # the probe's bench sets vgate from its conditions, whatever the corner
     assert all(read_deck(d)["params"]["vgate"] == 0.8 for _, _, d in engine_decks(probe_engine, fig))
+
+
+def test_the_tables_corner_definitions_are_these():
+    """The table's `corners:` (design/chain/spec.yaml, read as YAML) states the same models, temperatures and
+    supplies as written out above, and the RC extraction of each (tests/test_corners_pex.py runs the
+    extracted view's decks against it)."""
+    table = yaml.safe_load(SPEC_YAML.read_text())["corners"]
+    assert set(table) == {"tt", "ss", "ff", "supply", "mc"}
+    for name, want in (("tt", TT), ("ss", SS), ("ff", FF), ("mc", MC)):
+        got = table[name]
+        assert (got["mos"], got["res"], got["cap"], float(got["temp_c"])) == (want["mos"], want["res"], want["cap"], want["temp"])
+        assert float(got["vdd_v"]) == pytest.approx(want["vdd"], abs=1e-12)
+    sup = table["supply"]
+    assert (sup["mos"], sup["res"], sup["cap"], float(sup["temp_c"])) == ("mos_tt", "res_typ", "cap_typ", 27.0)
+    assert [float(v) for v in sup["vdd_v"]] == list(SUPPLY.values())
+    assert {k: table[k]["rc_extraction"] for k in table} == {
+        "tt": "ngspice()", "ss": "ngspice(hrhc)", "ff": "ngspice(lrlc)", "supply": "ngspice()", "mc": "ngspice()"}
+    assert spec.load(SPEC_YAML).corners["ss"]["rc_extraction"] == "ngspice(hrhc)"   # kerf.spec reads the same
 
 
 def test_kit_sections_exist():

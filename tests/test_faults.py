@@ -1,6 +1,7 @@
-"""The planted layout faults of tests/faults/: each a unified diff of a layout script, opening with its
-deliberate-test-bug line, applied by a test to a copy of design/ (kerf.plant.apply_patch); the product knows
-none of them (no switch, variant or fault name in design/ or kerf/)."""
+"""The planted faults of tests/faults/: each a unified diff of a layout script (or, for the corners' RC
+extraction pairing, of kerf/corners.py), opening with its deliberate-test-bug line, applied by a test to a
+copy (kerf.plant.apply_patch); the product knows none of them (no switch, variant or fault name in design/
+or kerf/)."""
 
 from __future__ import annotations
 
@@ -31,17 +32,33 @@ def test_fault_file_opens_with_its_deliberate_test_bug_line_and_is_applied_by_a_
     assert users, f"no test applies {patch.name}"
 
 
+def _target(patch: Path) -> str:
+    """The one file a fault patch changes, as the repository names it (design/..., kerf/...)."""
+    names = [ln[4:].split("\t")[0].strip()[2:] for ln in patch.read_text().splitlines() if ln.startswith("+++ b/")]
+    assert len(names) == 1, names
+    return names[0]
+
+
 @pytest.mark.parametrize("patch", PATCHES, ids=[p.stem for p in PATCHES])
-def test_fault_applies_to_a_copy_and_leaves_design_untouched(patch, tmp_path):
+def test_fault_applies_to_a_copy_and_leaves_the_product_untouched(patch, tmp_path):
+    """A layout fault changes a copy of its block's layout script (design/<block>/layout/<block>.tcl); the
+    corner fault a copy of kerf/corners.py. The repository's file is unchanged."""
+    name = _target(patch)
     block = patch.name.split("_")[0]
-    script = env.REPO / "design" / block / "layout" / f"{block}.tcl"
-    before = hashlib.sha256(script.read_bytes()).hexdigest()
-    root = plant.copy_design(tmp_path, [block])
+    assert name == (f"design/{block}/layout/{block}.tcl" if block != "corners" else "kerf/corners.py")
+    original = env.REPO / name
+    before = hashlib.sha256(original.read_bytes()).hexdigest()
+    if name.startswith("design/"):
+        root = plant.copy_design(tmp_path, [block])
+    else:
+        root = tmp_path / "design"
+        (tmp_path / name).parent.mkdir(parents=True)
+        (tmp_path / name).write_bytes(original.read_bytes())
     changed = plant.apply_patch(root, patch)
-    assert changed == [root / block / "layout" / f"{block}.tcl"]
-    assert changed[0].read_text() != script.read_text()
+    assert changed == [tmp_path / name]
+    assert changed[0].read_text() != original.read_text()
     assert "deliberate test bug" in changed[0].read_text().lower()       # the damaged copy says what it is
-    assert hashlib.sha256(script.read_bytes()).hexdigest() == before
+    assert hashlib.sha256(original.read_bytes()).hexdigest() == before
 
 
 def test_patch_without_its_deliberate_test_bug_line_is_refused(tmp_path):

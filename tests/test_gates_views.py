@@ -1,5 +1,5 @@
 """Pre- vs post-layout gates just past and just inside the limit, on a min row and on a max row:
-kerf.pex.view_table (the table of compare_views, make pex) and the datasheet's per-corner pre/post cell
+kerf.pexreport.view_table (the table of compare_views, make pex) and the datasheet's per-corner pre/post cell
 (kerf.datasheet.prepost). Synthetic results: no simulation."""
 
 from __future__ import annotations
@@ -10,7 +10,7 @@ import pytest
 
 from kerf import datasheet, spec
 from kerf.engine import FigureResult, Value
-from kerf.pex import view_table
+from kerf.pexreport import view_table
 from kerf.results import results_name, write_results
 
 SPEC = spec.load()

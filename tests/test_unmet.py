@@ -50,8 +50,15 @@ def _results(values: dict | None = None, short: bool = False, mc: dict | None = 
     return out
 
 
+# the extraction each corner of an extracted-view file ran on, as kerf.corners pairs them today
+PAIRED = {**{c: C.corner(c).rc for c in ("tt", "ss", "ff", "vdd1.00", "vdd1.08", "vdd1.20", "vdd1.32")},
+          "mc": C.mismatch(1).rc}
+
+
 def _write(folder: Path, results, view="schematic", short=False, selection=None, **kw) -> Path:
     p = folder / results_name(None, short, view)
+    if view != "schematic":
+        kw.setdefault("rc", PAIRED)
     return write_results(results, p, spec=SPEC, short=short, view=view,
                          selection=selection or {"figure": None, "corners": None, "mc": "all"}, **kw)
 
@@ -138,6 +145,88 @@ def test_extracted_view_from_its_own_file(tmp_path):
     _write(tmp_path, _results({("s11_if_db", "tt"): -10 + EPS}), view="pex")
     lines, _ = _lines(tmp_path)
     assert [(ln.status, ln.what, ln.where, ln.view) for ln in lines] == [("FAIL", "s11_if_db", "tt", "extracted")]
+
+
+def test_the_pairing_the_extracted_view_is_read_against():
+    """Written out from the specification's corner definitions (design/chain/spec.yaml `corners:`), not
+    from kerf/corners.py: tt on the nominal extraction, ss high R high C, ff low R low C, supply and Monte
+    Carlo on tt's."""
+    assert PAIRED == {"tt": "ngspice()", "ss": "ngspice(hrhc)", "ff": "ngspice(lrlc)", "vdd1.00": "ngspice()",
+                      "vdd1.08": "ngspice()", "vdd1.20": "ngspice()", "vdd1.32": "ngspice()", "mc": "ngspice()"}
+    table = yaml.safe_load((env.REPO / "design" / "chain" / "spec.yaml").read_text())["corners"]
+    assert {c: table[c]["rc_extraction"] for c in ("tt", "ss", "ff", "supply", "mc")} == {
+        "tt": "ngspice()", "ss": "ngspice(hrhc)", "ff": "ngspice(lrlc)", "supply": "ngspice()", "mc": "ngspice()"}
+
+
+def test_extracted_lines_name_the_paired_extraction(tmp_path):
+    lines, _ = _lines(tmp_path)
+    views = {(ln.what, ln.where): ln.cells()[5] for ln in lines if ln.view == "extracted"}
+    assert {ln.rc for ln in lines if ln.view == "schematic"} == {""}
+    assert views[("conv_gain_db", "tt")] == "extracted ngspice()"
+    assert views[("conv_gain_db", "ss")] == "extracted ngspice(hrhc)"
+    assert views[("conv_gain_db", "ff")] == "extracted ngspice(lrlc)"
+    assert views[("conv_gain_db", "vdd1.32")] == "extracted ngspice()"
+    assert views[("step_error_db", "Monte Carlo worst of 40")] == "extracted ngspice()"
+
+
+@pytest.mark.parametrize("label, other", [("ss", "ngspice()"), ("ss", "ngspice(lrlc)"), ("ff", "ngspice(hrhc)"),
+                                          ("tt", "ngspice(hrhc)"), ("vdd1.08", "ngspice(lrlc)")])
+def test_a_corner_run_on_another_extraction_is_not_run(tmp_path, label, other):
+    """One corner of an extracted-view file ran on the wrong extraction: that corner alone is listed, not run
+    and stale with the reason, for every figure that runs it; the file's other corners count (all inside)."""
+    _write(tmp_path, _results())
+    _write(tmp_path, _results(), view="pex", rc={**PAIRED, label: other})
+    lines, _ = _lines(tmp_path)
+    assert lines, "a corner on the wrong extraction was counted as met"
+    want = sum(1 for f in SPEC.figures if label in [c.name for c in C.expand(list(f.corners))])
+    assert len(lines) == want
+    for ln in lines:
+        assert (ln.status, ln.where, ln.view, ln.rc) == ("NOT RUN", label, "extracted", PAIRED[label])
+        assert ln.source.startswith("stale:") and f"its {label} ran on extraction {other}" in ln.source
+
+
+def test_a_corner_on_its_paired_extraction_past_its_limit_fails(tmp_path):
+    """The same file with every corner paired: a value just past the limit at ss is the one line (so the
+    test above fails on the extraction, not on the value)."""
+    f = SPEC.figure("conv_gain_db")
+    _write(tmp_path, _results())
+    _write(tmp_path, _results({("conv_gain_db", "ss"): f.limit.min - EPS}), view="pex")
+    [ln] = _lines(tmp_path)[0]
+    assert (ln.status, ln.what, ln.where, ln.view, ln.rc) == ("FAIL", "conv_gain_db", "ss", "extracted", "ngspice(hrhc)")
+
+
+def test_monte_carlo_on_another_extraction_is_not_run(tmp_path):
+    _write(tmp_path, _results())
+    _write(tmp_path, _results(), view="pex", rc={**PAIRED, "mc": "ngspice(hrhc)"})
+    lines, _ = _lines(tmp_path)
+    assert lines and all(ln.where.startswith("Monte Carlo") and ln.status == "NOT RUN" for ln in lines)
+    assert len(lines) == sum(1 for f in SPEC.figures if f.mc_runs)
+    assert all("its Monte Carlo ran on extraction ngspice(hrhc)" in ln.source for ln in lines)
+
+
+@pytest.mark.parametrize("garble", ["missing", "empty", "corner_missing"])
+def test_an_extracted_file_that_does_not_say_its_extraction_counts_nowhere(tmp_path, garble):
+    _write(tmp_path, _results())
+    p = _write(tmp_path, _results(), view="pex")
+    d = json.loads(p.read_text())
+    if garble == "missing":
+        del d["rc_extraction"]
+    elif garble == "empty":
+        d["rc_extraction"] = {}
+    else:
+        del d["rc_extraction"]["ff"]
+    p.write_text(json.dumps(d))
+    lines, _ = _lines(tmp_path)
+    if garble == "corner_missing":
+        assert lines and {ln.where for ln in lines} == {"ff"}
+    else:
+        assert len(lines) == _slots(1)
+    assert all(ln.status == "NOT RUN" and "does not state its RC extraction" in ln.source for ln in lines)
+
+
+def test_a_results_file_of_the_extracted_view_needs_its_extraction(tmp_path):
+    with pytest.raises(KerfError, match="states each corner's extraction style"):
+        write_results(_results(), tmp_path / "r.json", spec=SPEC, view="pex")
 
 
 def test_stale_results_are_not_run(tmp_path):

@@ -39,7 +39,8 @@ and starts every tool with `PDK=ihp-sg13g2`.
 | `make mc [BLOCK=b]` | fixed-seed mismatch Monte Carlo |
 | `make short [BLOCK=b]` | the CI short form (the figures' `short:` entries) |
 | `make layout drc lvs [BLOCK=b]` | Magic layout, the kit's full KLayout DRC deck and its LVS, for attenuator, driver, mixer and the chain top (or one block); LVS also compares each device's size (the deck's own tolerance, 1e-6 of the mean), gate fingers, spirals and the block's port order (stated in each layout script, written into the GDS by `kerf.layout`) with the schematic's `.subckt` line |
-| `make pex [BLOCK=b]` | Magic RC extraction of every laid-out block and of the whole chain top (flat, checked device by device against the flattened schematic; capacitance rebuilt from Magic's `.ext`; a reduced copy for simulation, `kerf/pex.py`, `kerf/pexrc.py`) and the pre- vs post-layout figures at tt (`build/pex_<block>.md`) |
+| `make pex [BLOCK=b]` | Magic RC extraction of every laid-out block and of the whole chain top (flat, checked device by device against the flattened schematic; capacitance rebuilt from Magic's `.ext`; a reduced copy for simulation, `kerf/pex.py`, `kerf/pexrc.py`), once in each extraction style a corner is paired with (tt `ngspice()`, ss `ngspice(hrhc)`, ff `ngspice(lrlc)`: `kerf/corners.py`), and the pre- vs post-layout figures at tt (`build/pex_<block>.md`, `kerf/pexreport.py`) |
+| `make pex-rc` | what the RC corner does: per block the R and C of its three heaviest RF nets in each style, and the chain's conversion gain at tt, ss, ff on the paired extraction beside the nominal one (`build/pex_rc_corners.md`, copied to `docs/pex_rc_corners.md`) |
 | `python -m kerf.behav` | the chain's Verilog-A behavioural model (`design/chain/model/chain_beh.va`): fitted to the chain's tt runs, compiled with OpenVAF, run on the same benches; agreement table in `build/behav/chain_beh.md` |
 | `make png` | KLayout picture of the layout: `build/layout/chain/chain.png`, small copy `docs/chain_layout.png` |
 | `make datasheet` | LEF abstracts of every laid-out block, the chain's top cell included (`build/views/<block>/<block>.lef`, `python -m kerf.views`), and the datasheet from `build/results_*.json` (`build/datasheet/`: md, html, plots, the chain's curves - Pout/IM3 vs Pin, LO-leakage histogram, supply sweep, S22/S11 (`kerf/curves.py`) - and its tt Touchstone files `chain_sp_*.s2p`; text copy `docs/datasheet.md`) |
@@ -73,7 +74,8 @@ tests/           pytest; tests/cases holds our own test inputs (a probe block, e
    and the area measured from the chain's layout (`build/check_chain.md`, `build/results_chain.json`).
    About 37 minutes on 8 cores from an empty run cache (1,303 runs; the chain's transients dominate).
 4. After `make pex` (the extracted views exist): `kerf check --view pex --corners tt,ss,ff`, the same
-   table on the extracted views at tt, ss and ff with the Monte Carlo (`build/check_chain_pex.md`,
+   table on the extracted views at tt, ss and ff, each corner on its own RC extraction (tt nominal, ss high R
+   and high C, ff low R and low C), with the Monte Carlo on tt's (`build/check_chain_pex.md`,
    `build/results_chain_pex.json`); about two hours more on 8 cores (one extracted transient of the chain
    takes 5-12 minutes against 2-3 on the schematic). Without `make pex` it says so and the
    post-layout columns read "not run".
@@ -112,5 +114,8 @@ Everything comes from PyPI as named in `pyproject.toml`; nothing was substituted
 
 ## Corners
 tt 27 °C 1.2 V; ss 125 °C 1.08 V with res_wcs/cap_wcs; ff −40 °C 1.32 V with res_bcs/cap_bcs; the
-supply sweep at tt; mismatch from the kit's `*_mismatch` sections with fixed seeds. Why these
-pairings: `kerf/corners.py`.
+supply sweep at tt; mismatch from the kit's `*_mismatch` sections with fixed seeds. On the extracted view
+each corner runs on its own RC extraction (Magic's `ngspice` style of the kit): tt on `ngspice()`, ss on
+`ngspice(hrhc)` (high R, high C), ff on `ngspice(lrlc)` (low R, low C); the supply sweep and the Monte Carlo
+on tt's. Why these pairings: `kerf/corners.py`; the same definitions in the table's `corners:`
+(`design/chain/spec.yaml`), compared with the engine's decks by `tests/test_corners.py`.
