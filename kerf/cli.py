@@ -81,6 +81,10 @@ def cmd_check(a) -> int:
                 table += f"\n\n### Monte Carlo yield: `{r.figure.name}`\n\nFAILED: {exc}"
     title = f"{a.block or 'chain'}{' (short form)' if a.short else ''}{' (extracted view)' if a.view == 'pex' else ' (extracted view, unreduced)' if a.view == 'pexfull' else ''}"
     text = f"## Specification check: {title}\n\n{table}\n\n{len(res)} figures, {dt:.0f} s wall on this machine.\n"
+    if eng.extracted():
+        from kerf.results import rc_extraction
+        text += ("RC extraction each corner ran on (kerf/corners.py): "
+                 + ", ".join(f"{c} {st}" for c, st in rc_extraction(eng, res).items()) + ".\n")
     print(text)
     BUILD.mkdir(exist_ok=True)
     name = f"check_{a.block or 'chain'}{'_short' if a.short else ''}{'_' + a.view if a.view != 'sch' else ''}.md"

@@ -207,7 +207,8 @@ def prepost(spec_fig, src: Sources) -> list[dict]:
             pre_cell = NOT_RUN          # the schematic view was not run there
         else:
             pre_cell = FAILED
-        out.append({"name": f.name, "corner": c, "limit": limit_cell(None, f), "pre": pre_cell,
+        rc = (pdoc.get("rc_extraction") or {}).get("mc" if is_mc else c) or "not stated"
+        out.append({"name": f.name, "corner": c, "rc": rc, "limit": limit_cell(None, f), "pre": pre_cell,
                     "post": fmt(b) if b is not None else f"{FAILED} ({why or 'no value'})",
                     "shift": f"{b - a:+.3g}" if a is not None and b is not None else "n/a",
                     "result": "pass" if b is not None and f.limit.passes(b) else "**FAIL**",

@@ -175,9 +175,12 @@ def rc_corner_nets(block: str, styles: list[str] | None = None, top: int = 3) ->
         tot = NetRC("*", sum(n.r_ohm for n in nets.values()), sum(n.c_sub_ff for n in nets.values()),
                     sum(n.c_coupling_ff for n in nets.values()) / 2)
         per[st] = {**{n: nets[n] for n in want}, "*": tot}
-    nominal = per[styles[0]]
-    heavy = sorted(want, key=lambda n: (-nominal[n].c_ff, n))[:top]
-    return heavy, per
+    return heaviest(per[styles[0]], want, top), per
+
+
+def heaviest(nets: dict, names: list[str], top: int = 3) -> list[str]:
+    """The `top` nets among `names` with the most capacitance (NetRC.c_ff), most first; ties by name."""
+    return sorted(names, key=lambda n: (-nets[n].c_ff, n))[:top]
 
 
 # ---------------------------------------------------------------- pre- vs post-layout report

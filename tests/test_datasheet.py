@@ -217,6 +217,14 @@ def test_pre_post_table_per_corner_with_shift_and_limit(build, tmp_path):
     assert _prepost(md)[("driver_mu_min", "tt")]["post-layout result"] == "**FAIL**"
     assert re.search(r"Post-layout \(extracted views\): \d+ of \d+ figures pass, (\d+) fail", md).group(1) == str(n_fail + 1)
     assert not any(k[0] == "step_error_db" for k in t)      # no extracted results: no row invented
+    assert tt["RC extraction"] == "not stated"               # the planted file says nothing of its extraction
+    for c in ("ss", "ff"):                                   # the fixture ran tt only: two corners planted
+        figs["driver_mu_min"]["corners"][c] = dict(figs["driver_mu_min"]["corners"]["tt"])
+    d["rc_extraction"] = {"tt": "ngspice()", "ss": "ngspice(hrhc)", "ff": "ngspice(lrlc)"}
+    (b / "results_driver_pex.json").write_text(json.dumps(d))
+    t = _prepost(datasheet.generate(SPEC, b, tmp_path / "out3", build_layout=False)["md"].read_text())
+    assert [t[("driver_mu_min", c)]["RC extraction"] for c in ("tt", "ss", "ff")] == \
+        ["ngspice()", "ngspice(hrhc)", "ngspice(lrlc)"]
 
 
 def test_pinout_plots_html_and_text_copy(sheet):

@@ -51,7 +51,8 @@ def _sources(tmp_path, f: spec.Figure, post: float):
     inside = f.limit.min + 2 if f.limit.min is not None else f.limit.max - 2
     for view, tt in (("schematic", inside), ("pex", post)):
         write_results([_fr(f, tt)], tmp_path / results_name(f.block, False, view), spec=SPEC, block=f.block,
-                      view=view, selection={"figure": None, "corners": None, "mc": "none"})
+                      view=view, selection={"figure": None, "corners": None, "mc": "none"},
+                      rc={"tt": "ngspice()"} if view == "pex" else None)
     return datasheet.Sources(tmp_path)
 
 
