@@ -285,9 +285,9 @@ def _pairing() -> str:
 
 def rc_figures_table(res_nominal: list, res_paired: list) -> list[str]:
     """Per figure and corner: the value on the nominal extraction and on the corner's paired one, their
-    difference and each against the limit (the two lists: the same figures in the same order). Corners whose
-    paired style is the nominal one (tt, the supply sweep) and the Monte Carlo (tt's extraction) ran the same
-    decks twice and are listed once, as one value."""
+    difference and each against the limit (the two lists: the same figures in the same order). A corner whose
+    paired style is the nominal one (tt, the supply sweep) and the Monte Carlo (on tt's extraction) have one
+    set of decks: rc_compare runs them once, and both columns show that run."""
     from kerf import corners as C
 
     rows = ["| figure | corner | extraction paired | limit | nominal extraction | paired extraction | difference | "
@@ -297,12 +297,14 @@ def rc_figures_table(res_nominal: list, res_paired: list) -> list[str]:
         f = rp.figure
         cells = [(c, C.corner(c).rc, rn.corners.get(c), rp.corners.get(c)) for c in rp.corners]
         if f.mc_runs:
-            cells.append((f"MC {f.mc_stat} ({f.mc_runs} seeds)", C.mismatch(1).rc, rn.mc_stat, rp.mc_stat))
+            cells.append((f"MC {f.mc_stat} ({f.mc_runs} seeds)", C.mismatch(1).rc, None, rp.mc_stat))
         for c, style, vn, vp in cells:
+            same = style == C.RC_NOMINAL
+            if same:
+                vn = vp
             a = vn.value if vn is not None and vn.ok else None
             b = vp.value if vp is not None and vp.ok else None
-            same = style == C.RC_NOMINAL
-            diff = "same decks" if same else (f"{b - a:+.3f}" if a is not None and b is not None else "-")
+            diff = "one run" if same else (f"{b - a:+.3f}" if a is not None and b is not None else "-")
             rows.append(f"| {f.name} | {c} | {style} | {f.limit.text(f.unit)} | "
                         f"{fmt(a, vn.reason if vn else rn.reason)} | {fmt(b, vp.reason if vp else rp.reason)} | {diff} | "
                         f"{'pass' if f.limit.passes(a) else 'FAIL'} | {'pass' if f.limit.passes(b) else 'FAIL'} |")
@@ -311,17 +313,22 @@ def rc_figures_table(res_nominal: list, res_paired: list) -> list[str]:
 
 def rc_compare(figs: list, view_block: str | None = None, jobs: int | None = None, short: bool = False,
                progress: bool = True, timeout_s: float = 3600.0) -> tuple[list, list, float]:
-    """The figures on the extracted view twice: each corner on its paired extraction, and every corner on the
-    nominal one (Engine(rc=...)); view_block: only that block's subcircuit extracted. Returns both results
-    lists and the wall time."""
-    from kerf.corners import RC_NOMINAL
+    """The figures on the extracted view, each corner on its paired extraction; and again, on the nominal
+    extraction (Engine(rc=...)), only the corners paired with another style (ss, ff: no supply point, no
+    Monte Carlo, whose decks would be the same). view_block: only that block's subcircuit extracted. Returns
+    the nominal and the paired results (same figures, same order) and the wall time."""
+    from dataclasses import replace
+
+    from kerf import corners as C
     from kerf.engine import Engine
 
     t0 = time.time()
-    paired = Engine(view="pex", jobs=jobs, progress=progress, short=short, timeout_s=timeout_s,
-                    view_block=view_block).evaluate(figs)
-    nominal = Engine(view="pex", jobs=jobs, progress=progress, short=short, timeout_s=timeout_s,
-                     view_block=view_block, rc=RC_NOMINAL).evaluate(figs)
+    eng = Engine(view="pex", jobs=jobs, progress=progress, short=short, timeout_s=timeout_s, view_block=view_block)
+    paired = eng.evaluate(figs)
+    other = lambda f: tuple(c.name for c in C.expand(list(f.corners)) if c.rc != C.RC_NOMINAL)
+    nom_figs = [replace(e, corners=other(e), mc_runs=0, short={}) for e in (eng.effective(f) for f in figs)]
+    nominal = Engine(view="pex", jobs=jobs, progress=progress, timeout_s=timeout_s, view_block=view_block,
+                     rc=C.RC_NOMINAL).evaluate(nom_figs)
     return nominal, paired, time.time() - t0
 
 
@@ -351,7 +358,7 @@ def rc_corner_report(blocks: list[str] | None = None, jobs: int | None = None, p
            "capacitor counts on both of its nets; in 'all nets' once). Read from the unreduced extracted netlists "
            "(build/pex/<block>/<style>/<block>.pex.spice).\n"]
     fig = spec.figure(figure)
-    fig = replace(fig, corners=tuple(c for c in ("tt", "ss", "ff")), mc_runs=0, sweep={})
+    fig = replace(fig, corners=("tt", "ss", "ff"), mc_runs=0, short={})
     for b in blocks:
         heavy, per = rc_corner_nets(b, styles)
         out += [f"### {b}\n", f"| net | {' | '.join(f'R {st} (ohm)' for st in styles)} | "

@@ -231,3 +231,16 @@ def test_an_unknown_or_lvs_style_is_refused():
     for bad in ("ngspice(lvs)", "ngspice(nokit)", "hrhc"):
         with pytest.raises(pex.KerfError, match="is not one of the kit's parasitic extraction styles"):
             pex.extract("driver", style=bad)
+
+
+def test_one_block_extracted_inside_the_chain_bench(isolated_runs, netlists):
+    """Engine(view_block="driver") on the chain's bench: the driver's subcircuit is its extraction in the
+    corner's paired style, and the chain, mixer and attenuator stay the schematic's (the RC-corner report
+    runs each block so)."""
+    fig = spec.load(SPEC_YAML).figure("conv_gain_db")
+    eng = Engine(view="pex", view_block="driver", short=True, progress=False, netlist_dir=netlists)
+    for label, d in _decks(eng, fig):
+        assert [(b, st) for b, st, _ in INLINE.findall(d)] == [("driver", TABLE[label]["rc_extraction"])]
+        assert STYLE_LINE.findall(d) == [TABLE[label]["rc_extraction"]]
+        for other in ("chain", "mixer", "attenuator"):
+            assert re.search(rf"^\.subckt {other}\b", d, re.M | re.I), other

@@ -135,11 +135,12 @@ def test_rc_figures_table_puts_nominal_and_paired_in_their_columns():
         r.corners = {c: Value(v) for c, v in zip(("tt", "ss", "ff"), vals)}
         return r
 
-    for nom, pai in (([lim + 1, lim + 0.5, lim + 2], [lim + 1, lim - 0.5, lim + 3]),
-                     ([lim + 1, lim - 0.5, lim + 3], [lim + 1, lim + 0.5, lim + 2])):
+    for nom, pai in (([lim + 7, lim + 0.5, lim + 2], [lim + 1, lim - 0.5, lim + 3]),
+                     ([lim + 7, lim - 0.5, lim + 3], [lim + 1, lim + 0.5, lim + 2])):
         rows = pexreport.rc_figures_table([fr(nom)], [fr(pai)])
         cells = {r.split("|")[2].strip(): [c.strip() for c in r.strip().strip("|").split("|")] for r in rows[2:]}
-        assert cells["tt"][2] == "ngspice()" and cells["tt"][6] == "same decks"
+        assert cells["tt"][2] == "ngspice()" and cells["tt"][6] == "one run"
+        assert float(cells["tt"][4]) == float(cells["tt"][5]) == pytest.approx(pai[0])
         for i, c in ((1, "ss"), (2, "ff")):
             assert cells[c][2] == {"ss": "ngspice(hrhc)", "ff": "ngspice(lrlc)"}[c]
             assert float(cells[c][4]) == pytest.approx(nom[i]) and float(cells[c][5]) == pytest.approx(pai[i])
