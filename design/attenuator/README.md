@@ -94,7 +94,7 @@ Each output has a 0.3 pF ideal capacitor to 0 (`CLP`, `CLN`) as the mixer-gate l
 - **`op_supply.sch`**: `.op` with `.save i(vdd) ...`. The block's total supply current is **−i(vdd)** (ngspice current flows into the source's + node, so the value is negative while the block draws current).
   - The supply is only the six static inverters, so the current is leakage (tenths of a µA).
 
-## Measured by hand
+## First measurements (before the engine)
 
 All results are at 100 MHz, over all 8 states. The runs are `ac_transfer` + `sp_states` + `op_supply`, netlisted from this folder with exactly the engine additions from `design/README.md`.
 Corners:
@@ -142,7 +142,7 @@ IL0 follows the rppd corner, because the termination and the series path scale t
   half the output noise: 3 dB plus the loss, 3.6-3.7 dB over the corners (hand/README.md, budget). The row is on
   the list of what is not met (`make unmet`); meeting it needs the termination's noise out of the measured path
   (a noiseless match is not possible with a resistive one), or the mixer's gates to present the match. The
-  tables below were written against the eased 4.5 dB and their FAIL/pass marks of atten_nf_db read against it.
+  marks of atten_nf_db in the tables below are against the restored 3 dB.
 - **Switching speed.** The control inverters are small (2u/4u) and drive up to about 0.9 pF of switch gates. They are meant for static control only: the switching time is on the order of ns, which was not simulated.
 
 ## Layout and extraction
@@ -189,9 +189,9 @@ Monte Carlo, supply sweep not run on the extracted view):
 | atten_s11_db | tt | ≤ −10 dB | −22.13 | −9.79 FAIL | −18.25 |
 | atten_s11_db | ss | ≤ −10 dB | −18.29 | −9.03 FAIL | −15.60 |
 | atten_s11_db | ff | ≤ −10 dB | −23.85 | −10.46 | −20.59 |
-| atten_nf_db | tt | ≤ 4.5 dB | 3.608 | 4.865 FAIL | 3.927 |
-| atten_nf_db | ss | ≤ 4.5 dB | 3.686 | 4.931 FAIL | 3.995 |
-| atten_nf_db | ff | ≤ 4.5 dB | 3.700 | 4.919 FAIL | 4.020 |
+| atten_nf_db | tt | ≤ 3 dB | 3.608 FAIL | 4.865 FAIL | 3.927 FAIL |
+| atten_nf_db | ss | ≤ 3 dB | 3.686 FAIL | 4.931 FAIL | 3.995 FAIL |
+| atten_nf_db | ff | ≤ 3 dB | 3.700 FAIL | 4.919 FAIL | 4.020 FAIL |
 
 The remaining step error is +0.19 dB at state 7 compared with the schematic (tt). Setting one group of extracted nets
 to zero resistance at a time splits it into three parts: the series-branch nets (MS drain ↔ RS) add 0.22 dB, the node
@@ -211,3 +211,26 @@ Notes on the extractor (checked, `kerf/pex.py` unchanged):
   - With `postsim=1` the model removes `rqrc = 4.5 Ω·µm / w` per end, which is about what Magic extracts.
   - On a copy of the netlist with `postsim=1` on every rppd, the step error became 0.125 / 0.038 / 0.279 dB
     (tt/ss/ff), against 0.205 / 0.036 / 0.367 dB. So the extracted view above is pessimistic by up to about 0.09 dB.
+
+### Each corner on its own RC extraction (issue 22)
+
+The whole table of the attenuator on the extracted view, each corner on its paired Magic extraction (tt
+`ngspice()`, ss `ngspice(hrhc)`, ff `ngspice(lrlc)`; supply sweep and 40 Monte Carlo seeds on tt's):
+`python -m kerf check --block attenuator --view pex --jobs 3`, 2026-12-17, 100 s
+(`docs/results/results_attenuator_pex.json`); beside it the ss and ff corners on the nominal extraction
+(`docs/pex_rc_attenuator.md`, `python -m kerf.pexreport --rc-table --block attenuator`):
+
+| figure | limit | tt | ss nominal → hrhc | ff nominal → lrlc | supply (tt extraction) | MC worst of 40 |
+|---|---|---|---|---|---|---|
+| step_error_db | ≤ 0.5 dB | 0.206 | 0.035 → 0.111 | 0.366 → 0.293 | 0.206 (all four) | 0.255 |
+| phase_change_deg | ≤ 10° | 1.262 | 1.297 → 1.368 | 1.254 → 1.214 | 1.257–1.281 | 1.291 |
+| atten_s11_db | ≤ −10 dB | −19.48 | −16.41 → −15.52 | −22.11 → −22.68 | −18.81 … −19.70 | −19.26 |
+| atten_nf_db | ≤ 3 dB | 3.754 FAIL | 3.830 → 3.939 FAIL | 3.841 → 3.802 FAIL | (not in the table) | (no MC) |
+
+Every row but the noise figure passes at every corner; the NF row fails on the schematic already (Limits and
+interface notes). The high-R high-C extraction adds 0.11 dB to the NF and 0.08 dB to the step error at ss;
+the low-R low-C one takes 0.07 dB off the step error at ff (not split by net). The RF nets with
+the most capacitance are the π-section nodes AP1/AN1 (473 fF at nominal, 525 fF hrhc, 421 fF lrlc) and AP2
+(455 fF) (`docs/pex_rc_corners.md`). At 100 MHz the capacitance hardly matters: with the attenuator alone
+extracted in the chain's bench, the chain's gain moves by less than 0.03 dB between the nominal and the paired
+extraction.

@@ -303,3 +303,31 @@ do not run beside the source/drain stripes (straps above the row on Metal3+, str
 between the fingers), CC turned into the X2 node's own plate next to M4, the spirals' leads landing on the
 devices, and the OD bus and line as short as the current allows. The chain's post-layout figures follow
 from the driver's (`docs/datasheet.md`, pre/post table).
+
+### Each corner on its own RC extraction (issue 22)
+
+Since issue 22 the extracted view runs tt on the kit's nominal Magic extraction `ngspice()`, ss on
+`ngspice(hrhc)` (high R, high C) and ff on `ngspice(lrlc)` (low R, low C); the supply sweep and the Monte
+Carlo run on tt's (`kerf/corners.py`, the table's `corners:`). Before, ss and ff ran on the nominal
+extraction. The driver's own nets per style (`docs/pex_rc_corners.md`, `python -m kerf.pexreport --rc-corners`,
+2026-12-17): X2 221 / 245 / 198 fF and 6.8 / 12.0 / 3.8 kΩ of summed segment resistance (nominal / hrhc /
+lrlc), OD 154 / 170 / 138 fF. Via and contact resistances roughly double from lrlc to hrhc in the kit's
+tech file, so the summed R moves more than the C (±10 %).
+
+The chain's conversion gain (`tran_one_tone`, 0 dB state) with the driver alone extracted, the other blocks'
+schematics (same report): tt 4.7 dB; ss −1.7 dB on the nominal extraction, −4.3 dB on hrhc; ff 8.9 dB on the
+nominal, 10.9 dB on lrlc. The whole chain extracted (CI short form, `docs/pex_rc_chain_short.md`,
+`python -m kerf.pexreport --rc-table --block chain --short`, 2026-12-17), nominal → paired extraction:
+
+| figure | ss | ff |
+|---|---|---|
+| conv_gain_db | −15.3 → −19.6 dB | −4.2 → −0.2 dB |
+| op1db_dbm | −39.5 → −44.5 dBm | −20.4 → −16.4 dBm |
+| oip3_dbm | −27.7 → −32.7 dBm | −10.3 → −6.2 dBm |
+| lo_leak_dbc | −28.0 → −22.5 dBc (now FAIL) | −29.9 → −30.6 dBc |
+| s22_db | −3.96 → −3.90 dB | −4.09 → −4.12 dB |
+| idd_total_ma | 29.2 → 28.7 mA | 40.7 → 41.0 mA |
+
+The wiring corner widens the spread of the extracted chain's gain by about 8 dB (from 11 dB to 19 dB between
+ss and ff). The layout pass this block needs (above) must be judged on the paired extractions: at ss the
+driver's gate and drain nodes lose another 2.6 dB of chain gain to the high-R high-C wiring.

@@ -132,6 +132,16 @@ dynamic range at ff would gain about 8 dB), but the LO's rectified current raise
 it (M2 60 → 50 µm) gives the OP1dB at ss back. Not adopted: it trades a passing row's margin for failing
 rows that stay failing; it belongs with a bias that does not rise 25 % from 1.0 to 1.32 V.
 
+## Post-layout: the mixer's wiring per RC corner (issue 22)
+
+The chain's conversion gain (`tran_one_tone`, 0 dB state) with the mixer alone extracted and the other
+blocks' schematics (`docs/pex_rc_corners.md`, `python -m kerf.pexreport --rc-corners`, 2026-12-17): tt 6.8 dB
+against 21.3 dB on the schematic, so the mixer's layout alone costs 14.5 dB at tt; ss 0.5 dB on the nominal
+extraction and −1.2 dB on `ngspice(hrhc)`; ff 10.6 dB on the nominal and 12.6 dB on `ngspice(lrlc)`. Its
+heaviest signal nets are the summing nodes A1/A2 (313 fF each at nominal, 349 fF hrhc, 277 fF lrlc) and the
+IF PMOS gate GPA (222 fF). Where these dB go has not been split net by net yet: that is the mixer's part of
+the layout pass the driver's README describes (Post-layout).
+
 ## Measured
 See `build/check_chain.md` (`make main`) for the table over corners and mismatch; the closing numbers of the current design are in the chain's README.
 
