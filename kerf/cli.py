@@ -14,7 +14,6 @@ import argparse
 import sys
 import time
 from dataclasses import replace
-from pathlib import Path
 
 from kerf import env
 from kerf.errors import KerfError

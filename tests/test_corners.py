@@ -1,12 +1,12 @@
 """The decks the engine runs carry the specification's corners, supply sweep and Monte Carlo.
 
-The decks are built exactly as kerf.engine.Engine.evaluate builds them (Engine.plan, then build_deck
-with the same parameters and extra text; checked against the decks evaluate hands to run_many), for
-every figure of design/chain/spec.yaml and for the probe block of tests/cases, and read back from
-their text: the `.lib ... cornerMOSlv.lib X` (RES, CAP) sections, `.temp`, `.param vdd=`, and the
-control block's `setseed N` / `reset`. The expected values below are the specification's (README
-"Corners", design/chain/spec.yaml's header, ../shared/TOOLCHAIN.md), written out here and never read
-from kerf/corners.py, so that a change there fails this test. No ngspice run: xschem netlists only.
+The decks are the ones kerf.engine.Engine.evaluate builds (Engine.decks; checked against the decks evaluate
+hands to run_many), for every figure of design/chain/spec.yaml and for the probe block of tests/cases, and
+read back from their text: the `.lib ... cornerMOSlv.lib X` (RES, CAP) sections, `.temp`, `.param vdd=`,
+and the control block's `setseed N` / `reset`. The expected values below are the specification's (README
+"Corners", design/chain/spec.yaml's `corners:`, ../shared/TOOLCHAIN.md), written out here and never read
+from kerf/corners.py, so that a change there fails this test; one test compares them with the table's
+`corners:`. No ngspice run: xschem netlists only. The extracted view's decks: tests/test_corners_pex.py.
 """
 
 from __future__ import annotations
@@ -19,8 +19,7 @@ import pytest
 import yaml
 
 from kerf import env, spec
-from kerf.deck import build_deck
-from kerf.engine import Engine, _bit_voltages, bench_params
+from kerf.engine import Engine
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"

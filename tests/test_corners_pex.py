@@ -23,10 +23,10 @@ from pathlib import Path
 import pytest
 import yaml
 
-from kerf import env, pex, plant, spec
+from kerf import pex, plant, spec
 from kerf.engine import Engine
 
-from test_corners import read_deck
+from test_corners import isolated_runs, read_deck  # noqa: F401 (isolated_runs: the fixture, shared)
 
 REPO = Path(__file__).resolve().parents[1]
 SPEC_YAML = REPO / "design" / "chain" / "spec.yaml"
@@ -74,13 +74,6 @@ def deck_problems(label: str, deck: str, block: str) -> list[str]:
     if said != styles[0] or Path(path).parent.name != pex.style_tag(styles[0]):
         out.append(f"{label}: the deck says {said} from {path}, the netlist states {styles[0]}")
     return out
-
-
-@pytest.fixture(scope="module")
-def isolated_runs(tmp_path_factory):
-    with pytest.MonkeyPatch.context() as mp:
-        mp.setattr(env, "RUNS", tmp_path_factory.mktemp("runs"))
-        yield env.RUNS
 
 
 @pytest.fixture(scope="module")

@@ -333,7 +333,7 @@ def test_real_inventory_names_what_the_brief_asks_for():
     for it in b.items:
         kinds.setdefault((it.kind, it.release), []).append(it.item)
     assert len(kinds[("block", "this")]) == 4 and len(kinds[("block", "next")]) == 4
-    assert len(kinds[("fault", "this")]) >= 5 and len(kinds[("view", "this")]) == 4
+    assert len(kinds[("fault", "this")]) >= 5 and len(kinds[("view", "this")]) == 5   # issue 22: per RC corner
     assert b.views == ("schematic", "extracted")
     # this release's blocks, views and planted faults are all built (their tests exist)
     for it in b.items:
