@@ -147,3 +147,54 @@ def test_rc_figures_table_puts_nominal_and_paired_in_their_columns():
             assert float(cells[c][6]) == pytest.approx(pai[i] - nom[i])
             assert cells[c][7] == ("pass" if nom[i] >= lim else "FAIL")
             assert cells[c][8] == ("pass" if pai[i] >= lim else "FAIL")
+
+
+def _tech_ratios() -> dict:
+    """From the kit's Magic extraction rules (ihp-sg13g2-extract.tech), independently of kerf: the range of
+    high/nominal and low/nominal ratios of every capacitance rule (default* lines of the variant sections
+    (), (hrhc),(lrhc), (hrlc),(lrlc)) and of every resistance (resist, contact lines of (),(lvs),
+    (hrhc),(hrlc), (lrhc),(lrlc))."""
+    import os
+    import re
+    from pathlib import Path
+
+    tech = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2-extract.tech"
+    sec, rules = None, {}
+    for ln in tech.read_text().splitlines():
+        m = re.match(r"^variants\s+(.*)$", ln)
+        if m:
+            sec = m.group(1).strip()
+            continue
+        m = re.match(r"^\s*(default\w+|resist|contact)\s+(.*)$", ln)
+        if m and sec:
+            toks = m.group(2).split()
+            nums = [float(x) for x in toks if re.fullmatch(r"-?[\d.]+", x)]
+            if nums:
+                key = (m.group(1),) + tuple(x for x in toks if not re.fullmatch(r"-?[\d.]+", x))
+                rules.setdefault(sec, {})[key] = nums[0]
+
+    def rng(a, b, kind):
+        r = [rules[b][k] / rules[a][k] for k in rules[a] if k in rules[b] and rules[a][k] > 0 and (k[0] in kind)]
+        assert len(r) > 5, (a, b, kind)
+        return min(r), max(r)
+
+    caps = {"defaultareacap", "defaultoverlap", "defaultperimeter", "defaultsidewall", "defaultsideoverlap"}
+    res = {"resist", "contact"}
+    return {("c", "hrhc"): rng("()", "(hrhc),(lrhc)", caps), ("c", "lrlc"): rng("()", "(hrlc),(lrlc)", caps),
+            ("r", "hrhc"): rng("(),(lvs)", "(hrhc),(hrlc)", res), ("r", "lrlc"): rng("(),(lvs)", "(lrhc),(lrlc)", res)}
+
+
+@pytest.mark.parametrize("block", ["attenuator", "driver", "mixer"])
+def test_total_r_and_c_per_style_within_the_kits_rule_ratios(block):
+    """A hand model of what a style does: every capacitance and resistance of the extraction is a sum of
+    rule coefficients times geometry, so the block's total C (and R) in the high or low style over the
+    nominal lies within the range of those rules' own ratios in the kit's tech file. Catches a style read
+    from the wrong folder (the low style above 1.01 for C), a factor of 2, and a swap of hrhc and lrlc."""
+    ratios = _tech_ratios()
+    nom = pex.extract(block).counts
+    for tag, st in (("hrhc", "ngspice(hrhc)"), ("lrlc", "ngspice(lrlc)")):
+        c = pex.extract(block, style=st).counts
+        for k, key in (("c", "c_total_ff"), ("r", "r_total_ohm")):
+            lo, hi = ratios[(k, tag)]
+            assert lo <= c[key] / nom[key] <= hi, (block, st, k, c[key] / nom[key], (lo, hi))
+    assert ratios[("c", "lrlc")][1] < ratios[("c", "hrhc")][1] and ratios[("r", "lrlc")][1] <= 1 <= ratios[("r", "hrhc")][0]
