@@ -3,7 +3,7 @@ resistance and coupling capacitance, the schematic's pins and devices, the spira
 instances between the extracted nets, a short bench on the extracted view through Engine(view="pex"),
 and planted faults in an extracted netlist, each rejected with a one-line error naming the file.
 
-Extraction is cached under build/pex/<block>/ (about 3 s for the driver, 15 s for the attenuator when
+Extraction is cached under build/pex/<block>/<style>/ (nominal here; about 3 s for the driver, 15 s for the attenuator when
 not cached); the one bench (driver sp_band at tt, 21 points) takes a few seconds per view. The mixer's
 tied-off dummies (kerf.lvs's rule: all four terminals on one ground/supply net) are kept in its extracted
 netlist and set aside from the comparison; a "dummy" with a terminal anywhere else is rejected."""

@@ -83,6 +83,8 @@ tests/           pytest; tests/cases holds our own test inputs (a probe block, e
    pre- and post-layout columns, and a per-corner pre/post table with the shift of every figure.
 6. The list of what is not met (`make unmet`), after a commit-size copy of the whole table's results
    (`docs/results/results_chain.json`, and `results_chain_pex.json` after `make pex`) is kept for CI.
+   Kept today besides: the attenuator's whole extracted table on its paired extractions
+   (`results_attenuator_pex.json`) and the extracted CI short form (`results_chain_pex_short.json`).
 `make main` exits non-zero while any row fails (see the list, `docs/datasheet.md` and the blocks' READMEs).
 
 ## What is not met
@@ -93,7 +95,8 @@ or the CI short form the tests just ran); a figure that no valid result holds is
 results file carries the hash of what its values depend on (`kerf.results.INPUTS`: schematics, spirals,
 corners, decks, measures, and for the extracted view the layout and extraction code) and each figure's bench,
 conditions, sweep and Monte Carlo: when either differs from today's, the file is stale and its figures count
-as not run. The second part lists every item of the brief's inventory (`design/brief.yaml`) not found built.
+as not run. On the extracted view a corner counts only from a file that ran it on the RC extraction it is
+paired with today (the file's `rc_extraction`), and the list's view column names that extraction. The second part lists every item of the brief's inventory (`design/brief.yaml`) not found built.
 The list is empty only when every figure is met everywhere and every item is built.
 
 A failing row does not fail CI: it is on the list. The tests check that every bench gives a value, the physics

@@ -199,7 +199,7 @@ nets add 0.09 dB, and the shunt-arm nets take back 0.12 dB. The IL0 of the extra
 
 Notes on the extractor (checked, `kerf/pex.py` unchanged):
 - **A pin with several labels is attached at every label, not only at one.** The pex notes said otherwise until session 10; they now say so.
-  - Evidence: `extresist` names each labelled point's rnode after the label (`build/pex/attenuator/attenuator.res.ext`
+  - Evidence: `extresist` names each labelled point's rnode after the label (`build/pex/attenuator/nominal/attenuator.res.ext` since issue 22
     has four `rnode "VSS"`, now and three before), so all of them become the one port node.
   - The results do not depend on this. With only the TopMetal1 VSS label left (a throw-away planted copy), the tt/ss/ff
     figures were identical to 3 decimals. On the first layout, a single label moved the tt step error from 1.293 to 1.325 dB.
