@@ -17,8 +17,9 @@ make test    # sets up .venv, runs the test suite (CI runs this through .ci/run,
 
 `make test` runs two test files at a time (pytest-xdist, `--dist loadfile`), so that a layout, DRC or LVS
 test overlaps a simulating one; every run, netlist, layout and extraction folder is locked per worker. On a
-clean clone `.ci/run` took 23.5 min on 2 cores (`taskset -c 0,1`, 45 CPU-minutes; 2026-12-17, 542 tests at
-commit 9790903); an earlier measurement the same day, 457 tests, had given 51.7 min on 2 cores (99 CPU-minutes)
+clean clone `.ci/run` took 23.3 min on 2 cores (`taskset -c 0,1`, 44 CPU-minutes; 2026-12-17, 616 tests at
+commit 441bf5e, the extractions in three styles included); 23.5 min for 542 tests at commit 9790903 the same
+day; an earlier measurement the same day, 457 tests, had given 51.7 min on 2 cores (99 CPU-minutes)
 on the machine of that session; the difference was not investigated. The chain's short-form transients are most
 of it.
 
