@@ -150,10 +150,10 @@ class Engine:
         # use_view(netlist, block, design_root, where) -> netlist and deck_extra() -> str (e.g. kerf.behav.BehavView)
         self.view = view
         # the extracted view runs each corner on the extraction style kerf.corners pairs it with (Corner.rc);
-        # rc names one style for every corner instead (the comparison with the nominal extraction, kerf.pex)
+        # rc names one style for every corner instead (the comparison with the nominal extraction, kerf.pexreport)
         self.rc = rc
         # the block whose subcircuit the view replaces: the figure's own (None), or one block inside its bench
-        # (the mixer's extraction in the chain's bench, the others' schematics: kerf.pex.rc_corner_report)
+        # (the mixer's extraction in the chain's bench, the others' schematics: kerf.pexreport.rc_corner_report)
         self.view_block = view_block
         self.short = short
         self.jobs = jobs

@@ -237,3 +237,32 @@ def test_one_block_extracted_inside_the_chain_bench(isolated_runs, netlists):
         assert STYLE_LINE.findall(d) == [TABLE[label]["rc_extraction"]]
         for other in ("chain", "mixer", "attenuator"):
             assert re.search(rf"^\.subckt {other}\b", d, re.M | re.I), other
+
+
+def test_style_lines_read_back():
+    assert pex.ext_style("timestamp 1\nversion 8.3\ntech ihp-sg13g2\nstyle ngspice(hrhc)\nscale 1000 1 0.5\n") == "ngspice(hrhc)"
+    assert pex.ext_style("timestamp 1\ntech ihp-sg13g2\n") == ""
+    assert pex.netlist_style("* kerf.pex: extraction style ngspice(lrlc)\n.subckt x a\n.ends\n") == "ngspice(lrlc)"
+    assert pex.netlist_style("* kerf.pex: RC-extracted view\n.subckt x a\n.ends\n") == ""
+
+
+def test_an_extraction_magic_did_not_run_in_the_asked_style_is_refused(tmp_path, monkeypatch):
+    """The style Magic states in its .ext is compared with the one asked for: a .ext read back as another
+    style (planted by replacing the reader, on a copy of design/) stops the extraction with a one-line error."""
+    root = plant.copy_design(tmp_path / "copy", ["driver", "spiral"])
+    monkeypatch.setattr(pex, "ext_style", lambda ext: "ngspice()")
+    with pytest.raises(pex.KerfError, match=r"extracted in style ngspice\(\), not the ngspice\(lrlc\) asked for"):
+        pex.extract("driver", design_root=root, style="ngspice(lrlc)")
+
+
+@pytest.mark.parametrize("header", ["* kerf.pex: extraction style ngspice()\n", ""])
+def test_a_netlist_of_another_or_no_stated_style_is_not_inlined(tmp_path, monkeypatch, header):
+    """use_view takes the extracted subcircuit only when its header states the style the corner asks for."""
+    p = tmp_path / "driver.pex.red.spice"
+    p.write_text(header + ".subckt driver VDD VSS RFIN RFOUT IBIAS\nR1 RFIN RFOUT 1\n.ends driver\n")
+    monkeypatch.setattr(pex, "reduced", lambda block, design_root=None, style="ngspice()": (p, {}))
+    bench = "* bench\n.subckt driver VDD VSS RFIN RFOUT IBIAS\nR1 RFIN RFOUT 2\n.ends\n.end\n"
+    with pytest.raises(pex.KerfError, match=r"states style '(ngspice\(\))?', not ngspice\(hrhc\)"):
+        pex.use_view(bench, "driver", "pex", style="ngspice(hrhc)")
+    if header:
+        assert "extraction style ngspice()" in pex.use_view(bench, "driver", "pex", style="ngspice()")

@@ -198,3 +198,9 @@ def test_total_r_and_c_per_style_within_the_kits_rule_ratios(block):
             lo, hi = ratios[(k, tag)]
             assert lo <= c[key] / nom[key] <= hi, (block, st, k, c[key] / nom[key], (lo, hi))
     assert ratios[("c", "lrlc")][1] < ratios[("c", "hrhc")][1] and ratios[("r", "lrlc")][1] <= 1 <= ratios[("r", "hrhc")][0]
+
+
+def test_an_rf_net_not_found_in_the_extraction_is_an_error(monkeypatch):
+    monkeypatch.setattr(pexreport, "rf_nets", lambda block, path=None: ["INP", "NOSUCH"])
+    with pytest.raises(KerfError, match=r"rf_nets.yaml: attenuator: net\(s\) NOSUCH not found by name"):
+        rc_corner_nets("attenuator", ["ngspice()"])

@@ -106,6 +106,12 @@ def test_revised_limits_carry_reason_and_brief():
     (lambda d: d["rows"][1].pop("figures"), "row conv_gain.figures"),
     (lambda d: d["rows"][1]["figures"][0].update(mc={"runs": "many"}), "conv_gain_db.mc"),
     (lambda d: d["rows"][1]["figures"][0].update(mc={"runs": 0, "stat": "worst"}), "conv_gain_db.mc.runs"),
+    (lambda d: d["corners"]["ss"].pop("rc_extraction"), "corners.ss.rc_extraction"),
+    (lambda d: d["corners"]["ff"].update(temp_c="cold"), "corners.ff.temp_c"),
+    (lambda d: d["corners"]["supply"].update(vdd_v=[1.0, "high"]), "corners.supply.vdd_v"),
+    (lambda d: d["corners"].update(sf={**d["corners"]["tt"]}), "corners.sf"),
+    (lambda d: d["corners"]["tt"].update(rc="ngspice()"), "corners.tt"),
+    (lambda d: d.update(corners=["tt"]), "corners"),
 ])
 def test_malformed_spec_names_file_and_field(tmp_path, mutate, field):
     p = _write(tmp_path, mutate)
