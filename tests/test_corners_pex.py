@@ -236,7 +236,7 @@ def test_one_block_extracted_inside_the_chain_bench(isolated_runs, netlists):
         assert [(b, st) for b, st, _ in INLINE.findall(d)] == [("driver", TABLE[label]["rc_extraction"])]
         assert STYLE_LINE.findall(d) == [TABLE[label]["rc_extraction"]]
         for other in ("chain", "mixer", "attenuator"):
-            assert re.search(rf"^\.subckt {other}\b", d, re.M | re.I), other
+            assert re.search(rf"^\.subckt {other}\b", d, re.MULTILINE | re.IGNORECASE), other
 
 
 def test_style_lines_read_back():
