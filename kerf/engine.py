@@ -160,7 +160,8 @@ class Engine:
         self.progress = progress
         self.timeout_s = timeout_s
         self.netlist_dir = netlist_dir or (env.RUNS / "netlists" / f"{abs(hash(str(self.design_root.resolve()))):x}")
-        self._netlists: dict[tuple, str] = {}
+        self._netlists: dict[tuple, str] = {}       # (block, bench, extraction style) -> netlist in this view
+        self._sch_netlists: dict[tuple, str] = {}   # (block, bench) -> xschem's netlist
 
     def models_include(self) -> str:
         """`.include` of our spiral subcircuits, generated from <design_root>/spirals.yaml (cached by content)."""
@@ -227,9 +228,11 @@ class Engine:
         key = (block, bench, style)
         if key not in self._netlists:
             sch = self.bench_sch(block, bench)
-            if not sch.is_file():
-                raise KerfError(str(sch), f"bench '{bench}' of block '{block}' does not exist (not built yet)")
-            text = netlist_sch(sch, self.netlist_dir / block / bench, self.design_root)
+            if (block, bench) not in self._sch_netlists:       # xschem once per bench, whatever the style
+                if not sch.is_file():
+                    raise KerfError(str(sch), f"bench '{bench}' of block '{block}' does not exist (not built yet)")
+                self._sch_netlists[(block, bench)] = netlist_sch(sch, self.netlist_dir / block / bench, self.design_root)
+            text = self._sch_netlists[(block, bench)]
             if not isinstance(self.view, str):
                 text = self.view.use_view(text, block, self.design_root, where=str(sch))
             elif self.view != "sch":

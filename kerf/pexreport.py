@@ -24,7 +24,7 @@ from pathlib import Path
 
 from kerf import env
 from kerf.errors import KerfError
-from kerf.pex import (DESIGN, GROUND, NOTES, _UF, _lines, _prepare, _r2, extract, paired_styles, reduced,
+from kerf.pex import (DESIGN, GROUND, NOTES, _lines, _prepare, _r2, extract, paired_styles, reduced,
                       schematic)
 from kerf.run import cores
 
@@ -72,6 +72,11 @@ def net_names(path: Path, block: str, pins: list[str], devs: dict) -> dict[str, 
     """Extracted net (its root node, as check() joins them) -> schematic net name, for every net that colour
     refinement of the two device graphs ties to exactly one schematic net. Symmetric halves (P and N) are
     told apart from the pins outwards; a net left ambiguous is not named."""
+    return _named_nets(path, block, pins, devs)[0]
+
+
+def _named_nets(path: Path, block: str, pins: list[str], devs: dict):
+    """net_names' mapping and the extracted nets it is made on (kerf.pex._prepare's union-find)."""
     x, uf, sch, sg, _, _, xg = _prepare(path, block, pins, devs)
     ds = _device_graph(sg, sch["rppd"], sch["caps"], sch["sps"], lambda n: n)
     dx = _device_graph(xg, x.rppd, x.caps, x.spirals, uf.find)
@@ -84,7 +89,7 @@ def net_names(path: Path, block: str, pins: list[str], devs: dict) -> dict[str, 
         by_s.setdefault(c, []).append(n)
     for n, c in cx.items():
         by_x.setdefault(c, []).append(n)
-    return {by_x[c][0]: v[0] for c, v in by_s.items() if len(v) == 1 and len(by_x.get(c, [])) == 1}
+    return {by_x[c][0]: v[0] for c, v in by_s.items() if len(v) == 1 and len(by_x.get(c, [])) == 1}, uf
 
 
 @dataclass
@@ -102,21 +107,14 @@ class NetRC:
 def net_rc(path: Path, block: str, pins: list[str], devs: dict, ground: str = GROUND) -> dict[str, NetRC]:
     """Every net of an extracted (unreduced) netlist with its total parasitic R and C, by schematic name
     where net_names ties one (a coupling capacitor counts on both of its nets)."""
-    names = net_names(path, block, pins, devs)
-    uf = _UF()
-    rc: list[tuple[str, str, str, float]] = []
     from kerf.lvs import spice_number
 
+    names, uf = _named_nets(path, block, pins, devs)
+    rc: list[tuple[str, str, str, float]] = []
     for ln in _lines(Path(path).read_text()):
         t = ln.split()
         if t and t[0][0] in "RrCc" and len(t) >= 4:
             rc.append((t[0][0].upper(), t[1], t[2], spice_number(t[3])))
-            if t[0][0] in "Rr":
-                uf.union(t[1], t[2])
-    for p in pins:
-        r = uf.find(p)
-        uf.p[r] = p
-        uf.p[p] = p
     gnd = uf.find(ground)
     out: dict[str, NetRC] = {}
 

@@ -124,14 +124,9 @@ def test_each_corner_reads_its_own_extraction(isolated_runs, netlists):
     assert len({paths["tt"], paths["ss"], paths["ff"]}) == 3 and paths["mc"] == paths["tt"] == paths["vdd1.32"]
 
 
-def _swapped_corners(tmp_path: Path):
-    """kerf/corners.py copied and damaged by the planted patch, loaded as a module of its own."""
-    copy = tmp_path / "kerf" / "corners.py"
-    copy.parent.mkdir(parents=True)
-    copy.write_bytes((REPO / "kerf" / "corners.py").read_bytes())
-    assert plant.apply_patch(tmp_path / "design", FAULT) == [copy]
-    name = "kerf_corners_swapped_copy"
-    mod_spec = importlib.util.spec_from_file_location(name, copy)
+def _load_copy(path: Path, name: str):
+    """A copy of kerf/corners.py loaded as a module of its own."""
+    mod_spec = importlib.util.spec_from_file_location(name, path)
     mod = importlib.util.module_from_spec(mod_spec)
     sys.modules[name] = mod                 # dataclasses look their module up while the class is made
     try:
@@ -139,6 +134,15 @@ def _swapped_corners(tmp_path: Path):
     finally:
         del sys.modules[name]
     return mod
+
+
+def _swapped_corners(tmp_path: Path):
+    """kerf/corners.py copied and damaged by the planted patch, loaded as a module of its own."""
+    copy = tmp_path / "kerf" / "corners.py"
+    copy.parent.mkdir(parents=True)
+    copy.write_bytes((REPO / "kerf" / "corners.py").read_bytes())
+    assert plant.apply_patch(tmp_path / "design", FAULT) == [copy]
+    return _load_copy(copy, "kerf_corners_swapped_copy")
 
 
 def test_planted_swap_of_the_ss_and_ff_extractions_fails(isolated_runs, netlists, tmp_path, monkeypatch):
@@ -167,14 +171,7 @@ def test_the_undamaged_copy_passes(isolated_runs, netlists, tmp_path, monkeypatc
 
     copy = tmp_path / "corners_copy.py"
     copy.write_bytes((REPO / "kerf" / "corners.py").read_bytes())
-    mod_spec = importlib.util.spec_from_file_location("kerf_corners_copy", copy)
-    mod = importlib.util.module_from_spec(mod_spec)
-    sys.modules["kerf_corners_copy"] = mod
-    try:
-        mod_spec.loader.exec_module(mod)
-    finally:
-        del sys.modules["kerf_corners_copy"]
-    monkeypatch.setattr(kerf.engine, "C", mod)
+    monkeypatch.setattr(kerf.engine, "C", _load_copy(copy, "kerf_corners_copy"))
     fig = spec.load(SPEC_YAML).figure("step_error_db")
     decks = _decks(Engine(view="pex", progress=False, netlist_dir=netlists), fig)
     assert [p for label, d in decks for p in deck_problems(label, d, fig.block)] == []
@@ -266,3 +263,16 @@ def test_a_netlist_of_another_or_no_stated_style_is_not_inlined(tmp_path, monkey
         pex.use_view(bench, "driver", "pex", style="ngspice(hrhc)")
     if header:
         assert "extraction style ngspice()" in pex.use_view(bench, "driver", "pex", style="ngspice()")
+
+
+def test_the_bench_is_netlisted_once_for_all_styles(isolated_runs, tmp_path, monkeypatch):
+    """Three extraction styles, one xschem run: the styles differ only in the inlined subcircuit."""
+    import kerf.engine
+
+    calls = []
+    real = kerf.engine.netlist_sch
+    monkeypatch.setattr(kerf.engine, "netlist_sch", lambda *a, **k: calls.append(a[0]) or real(*a, **k))
+    fig = spec.load(SPEC_YAML).figure("step_error_db")
+    decks = _decks(Engine(view="pex", progress=False, netlist_dir=tmp_path), fig)
+    assert len({s for d in (d for _, d in decks) for s in STYLE_LINE.findall(d)}) == 3
+    assert len(calls) == 1
