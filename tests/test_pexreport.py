@@ -1,7 +1,7 @@
 """What the RC corner does (kerf.pexreport): extracted nets named by the schematic, their R and C, and the
 three heaviest RF nets per block and extraction style.
 
-Small netlists written here (a hand count of every R and C) check net_names and net_rc; the laid-out blocks'
+Small netlists written here (each net's R and C summed from its elements in the test's docstring) check net_names and net_rc; the laid-out blocks'
 own extractions (made or reused by kerf.pex) check that every RF net of design/rf_nets.yaml is found, that
 the P and N halves of the attenuator come out alike, and that the nets' totals add up to the extraction's own."""
 
@@ -62,7 +62,7 @@ def test_swapped_halves_swap_the_names(tmp_path):
     assert {v: k.split(".")[0] for k, v in names.items()}["XN"] == "a_1_1"
 
 
-def test_net_r_and_c_as_counted_by_hand(tmp_path):
+def test_net_r_and_c_are_the_sums_of_their_elements(tmp_path):
     """XP: R 10 + 5 + 2.5 ohm, C 1 + 0.5 fF to VSS, 2 fF to XN. XN: R 7 + 1, C 3 fF to VSS, 2 fF to XP.
     P: R 0.5, 0.25 fF to VSS, 4 fF to N. N: R 0.25, 4 fF to P."""
     n = net_rc(_netlist(tmp_path), "blk", PINS, SCH)
