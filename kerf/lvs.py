@@ -38,6 +38,7 @@ tied_dummies and run_lvs); a block without dummies runs the deck once.
 
 from __future__ import annotations
 
+import fcntl
 import json
 import os
 import re
@@ -83,18 +84,22 @@ def lvs_netlist(sch: Path, out_dir: Path, design_root: Path | None = None) -> st
     if not sch.is_file():
         raise KerfError(str(sch), "schematic not found")
     out_dir.mkdir(parents=True, exist_ok=True)
-    out = out_dir / (sch.stem + ".spice")
-    if out.exists():
-        out.unlink()
-    root = Path(design_root) if design_root else env.REPO / "design"
-    cmd = [xschem, "-n", "-s", "-q", "-x", "--rcfile", str(env.xschemrc()),
-           "--tcl", f"set lvs_netlist 1; append XSCHEM_LIBRARY_PATH :{root.resolve()}",
-           "-o", str(out_dir), str(sch)]
-    p = subprocess.run(cmd, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=120)
-    if not out.exists():
-        msg = (p.stderr or p.stdout).strip().splitlines()
-        raise KerfError(str(sch), f"xschem wrote no LVS netlist (exit {p.returncode}): {msg[-1] if msg else ''}")
-    text = out.read_text()
+    # one netlister per folder at a time, as kerf.netlist does: parallel workers (the pex view of several
+    # styles, the RC-corner report, the LVS tests) netlist the same block into one folder
+    with open(out_dir / f".{sch.stem}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        out = out_dir / (sch.stem + ".spice")
+        if out.exists():
+            out.unlink()
+        root = Path(design_root) if design_root else env.REPO / "design"
+        cmd = [xschem, "-n", "-s", "-q", "-x", "--rcfile", str(env.xschemrc()),
+               "--tcl", f"set lvs_netlist 1; append XSCHEM_LIBRARY_PATH :{root.resolve()}",
+               "-o", str(out_dir), str(sch)]
+        p = subprocess.run(cmd, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=120)
+        if not out.exists():
+            msg = (p.stderr or p.stdout).strip().splitlines()
+            raise KerfError(str(sch), f"xschem wrote no LVS netlist (exit {p.returncode}): {msg[-1] if msg else ''}")
+        text = out.read_text()
     missing = re.findall(r"^\*\s+(\S+)\s+-\s+(\S+)\s+IS MISSING", text, re.M)
     if missing:
         inst, sym = missing[0]

@@ -18,7 +18,7 @@ from pathlib import Path
 
 import pytest
 
-from kerf import pex
+from kerf import env, pex
 from kerf import spec as S
 from kerf.engine import Engine
 from kerf.errors import KerfError
@@ -311,3 +311,25 @@ def test_planted_dummy_across_two_supplies_is_rejected(tmp_path, mixer):
     p.write_text(_edit_dummy(r.text, 0, other))
     with pytest.raises(KerfError, match="MOS devices differ from the schematic"):
         pex.check(p, "mixer", pins, devs)
+
+
+def _lvs_netlist_three_times(out_dir: str) -> str:
+    from kerf.lvs import lvs_netlist
+
+    try:
+        for _ in range(3):
+            lvs_netlist(env.REPO / "design" / "attenuator" / "attenuator.sch", Path(out_dir))
+    except KerfError as exc:
+        return str(exc)
+    return "ok"
+
+
+def test_parallel_lvs_netlisting_into_one_folder():
+    """Several processes netlist one block into one folder, as parallel workers do (the extracted view in
+    three styles, the RC-corner report, the LVS tests): each gets the netlist. Without the folder's lock 14 of
+    32 calls failed with 'xschem wrote no LVS netlist' in a run of 8 such processes (2026-12-17)."""
+    import multiprocessing
+    import tempfile
+
+    with tempfile.TemporaryDirectory() as d, multiprocessing.get_context("spawn").Pool(6) as pool:
+        assert pool.map(_lvs_netlist_three_times, [d] * 6) == ["ok"] * 6
